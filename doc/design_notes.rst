@@ -1,0 +1,133 @@
+ovtempo design notes
+====================
+
+ovtempo cells are drawn by Magic Tcl scripts on one row template, so that every cell can
+sit beside any sky130_fd_sc_hd cell, flipped or not, in a row of the kit's own taps. The
+scripts are in ``layout/``: ``rules.tcl`` holds every number of the template and the
+drawing rules once, ``paint.tcl`` the shared procedures (rails, wells, implant bands, pins)
+and one script for each topology paints and labels both sizings.
+
+Template
+--------
+
+The numbers below are the ones in ``layout/rules.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height, site
+     - 2.72 um, unithd (0.46 um); every width is a whole number of sites
+   * - rails
+     - met1 VGND at y -0.24 to 0.24 and VPWR at 2.48 to 2.96, li1 under both (y ±0.085
+       about the cell edges), full width, with mcon on every li1 track
+   * - nwell
+     - x -0.19 to width + 0.19, y 1.305 to 2.91
+   * - nsdm, psdm
+     - full-width bands at y -0.19 to 1.015 and 1.355 to 2.91
+   * - areaid.standardc
+     - the cell boundary
+   * - pins
+     - li1, a 0.17 um label square centred on a li1 track point
+       (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j)
+   * - taps
+     - none in a cell; the block places sky130_fd_sc_hd__tapvpwrvgnd_1
+
+Magic writes implants and the standard-cell area marker from device types, and our lvt
+devices have no standard-cell device type, so the bands go in as ``MASKHINTS_*``
+properties. An lvt cell also carries one LVTN rectangle over all of its gates, grown by
+0.18 um, so that Magic never leaves two LVTN pieces closer than the 0.38 um spacing rule.
+
+The kit's cells draw HVTP across their full width from y 1.25 to 2.72, and the next row
+up is flipped, so an LVTN edge of ours meets HVTP both beside the cell and above it. We
+keep every lvt gate 0.56 um or more from either side (0.18 um of LVTN plus 0.38 um of
+spacing) and end every pfet channel at y 2.125, below the 2.16 limit. Every W = 1.0 um
+device is drawn as two 0.5 um fingers, which keeps ndiff 0.34 um under the nwell and the
+pfet channel clear of the band. LVS merges the fingers back into one device.
+
+ovt_celem2
+----------
+
+``Y = C(A, B)``: the output follows A and B when they agree and holds otherwise. A series
+pull-down and pull-up on A and B drive the inner node ``Y_N``, and the output inverter
+drives ``Y``. The hold path is a keeper from ``Y_N`` through a device gated by ``Y`` into
+a parallel pair on A and B, on each rail. When the inputs disagree exactly one of the pair
+conducts on the side that holds the present state, and when they agree the keeper on the
+losing side is off, so the stack never fights it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - A, B
+     - input
+     - C-element inputs
+   * - Y
+     - output
+     - ``C(A, B)``
+   * - VPWR, VGND
+     - power
+     - met1 rails
+   * - VPB, VNB
+     - power
+     - nwell and substrate, tied by the row's taps
+
+The printed reference listing (QDI Buffer - A More complicated example, section "Buffer
+chain") leaves the feedback pair open: nodes ``d_1``, ``d_3`` and ``s_4`` touch one device
+terminal each, so ``Y_N`` floats whenever A and B disagree while Y is low, and while Y is
+high with A = 1 and B = 0. Our schematics connect the pairs to ``n2`` and ``p2``. The CDL
+lint (``cells/cdl_lint.py``) fails any inner node that only one device terminal touches;
+the printed listing is kept in ``tests/fixtures/`` as a case that must fail it.
+
+Layout
+~~~~~~
+
+Each rail has one diffusion strip of twelve gate columns. A column's poly is the gate of
+an nfet and a pfet that share a net, so no poly crosses between strips. From left to right
+the columns are the main stack (B A A B), the feedback pair and keeper (B A A Y Y B) and
+the inverter (Y_N Y_N), with the regions between them as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - nfet strip
+     - pfet strip
+     - routed by
+   * - 0, 4, 10, 12
+     - VGND
+     - VPWR
+     - li1 straight to the rail
+   * - 1, 3
+     - n1
+     - p1
+     - li1 bar between the strip and the rail
+   * - 5, 7, 9
+     - n2
+     - p2
+     - li1 bar between the strip and the rail
+   * - 6
+     - VGND
+     - VPWR
+     - met1 tab from the rail, over the n2 and p2 bars
+   * - 2, 8
+     - Y_N
+     - Y_N
+     - li1 wall across the channel
+   * - 11
+     - Y
+     - Y
+     - li1 wall across the channel
+
+The B columns are joined by a poly bar above the pfet strip. The A pairs, the Y pair and
+the Y_N pair are joined by short poly bars in the channel between the strips, where the
+poly contacts sit on one li1 track (y = 1.19). A second li1 track (y = 1.53) carries Y_N
+from wall to wall and down onto the inverter's poly contact. Y crosses that drop on a
+short met1 strip from its poly contact to the output wall, which the LEF lists as part of
+pin Y. Pins are A (y = 1.19, between the two A contacts), B (y = 1.19, beside its
+contact on the first column) and Y (y = 1.53, right of the output wall). The inner node
+carries the label ``Y_N``, the name in the CDL, so that a bench can reach it in a patched
+layout.
