@@ -32,8 +32,12 @@ proc step {name} {
 step read
 read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef $kit/lef/sky130_fd_sc_hd.lef
-foreach sizing {ref lowvar} {
-  read_lef $lef_dir/ovt_celem2_$sizing.lef
+set own_lefs [lsort [glob -nocomplain $lef_dir/*.lef]]
+if {[llength $own_lefs] == 0} {
+  error "no LEF in $lef_dir"
+}
+foreach lef $own_lefs {
+  read_lef $lef
 }
 read_verilog $root/block/$design.v
 link_design $design

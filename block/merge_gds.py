@@ -1,5 +1,6 @@
 """Merge the routed ovtempo_rings DEF with the cell layouts into one GDS."""
 
+import glob
 import os
 import re
 import sys
@@ -46,17 +47,20 @@ def main():
     kit_gds = os.path.join(kit, "gds/sky130_fd_sc_hd.gds")
     lef_dir = from_root("OVT_LEF_DIR", "lef")
     gds_dir = from_root("OVT_GDS_DIR", "build/gds")
-    build = os.path.join(ROOT, "build/block")
+    build = from_root("OVT_BLOCK_DIR", "build/block")
     def_path = os.path.join(build, f"{DESIGN}.def")
     gds_path = os.path.join(build, f"{DESIGN}.gds")
 
     if os.path.exists(gds_path):
         os.remove(gds_path)
 
+    own_lefs = sorted(glob.glob(os.path.join(lef_dir, "*.lef")))
+    if not own_lefs:
+        fail(f"no LEF in {lef_dir}")
     lefs = [
         os.path.join(kit, "techlef/sky130_fd_sc_hd__nom.tlef"),
         os.path.join(kit, "lef/sky130_fd_sc_hd.lef"),
-    ] + [os.path.join(lef_dir, f"ovt_celem2_{sizing}.lef") for sizing in ("ref", "lowvar")]
+    ] + own_lefs
     missing = [path for path in [def_path, layer_map, kit_gds] + lefs if not os.path.isfile(path)]
     if missing:
         fail("missing input: " + ", ".join(missing))

@@ -1,7 +1,8 @@
 * ovt_celem2_lowvar: Muller C-element Y = C(A, B), low-spread sizing
 *
-* Same topology and layout order as ovt_celem2_ref, with standard-Vt devices
-* (sky130_fd_pr__nfet_01v8, pfet_01v8), every W = 1.0 um drawn as two 0.5 um fingers.
+* Same topology and layout order as ovt_celem2_ref, with sky130_fd_pr__nfet_01v8 and
+* pfet_01v8_hvt, every W = 1.0 um drawn as two 0.5 um fingers. The hvt pfets let the cell
+* carry the kit's full HVTP band, so it abuts like a kit cell in any row and flip.
 *
 * device group        L (um)  reason
 * main stacks           1.0   they set the delay, and the long channel lowers the
@@ -10,7 +11,7 @@
 * feedback and keeper   0.5   they only hold the state, so they stay short to keep
 *                             the load on Y_N and Y small
 *
-* The choice comes from the ring study in study/sizing (candidate 8).
+* The choice comes from the ring study in study/sizing (candidate 9).
 *
 * Sizes are in um (scale 1e-6).
 

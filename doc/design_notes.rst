@@ -41,10 +41,23 @@ properties. An lvt cell also carries one LVTN rectangle over all of its gates, g
 
 The kit's cells draw HVTP across their full width from y 1.25 to 2.72, and the next row
 up is flipped, so an LVTN edge of ours meets HVTP both beside the cell and above it. We
-keep every lvt gate 0.56 um or more from either side (0.18 um of LVTN plus 0.38 um of
+keep every gate 0.56 um or more from either side (0.18 um of LVTN plus 0.38 um of
 spacing) and end every pfet channel at y 2.125, below the 2.16 limit. Every W = 1.0 um
 device is drawn as two 0.5 um fingers, which keeps ndiff 0.34 um under the nwell and the
 pfet channel clear of the band. LVS merges the fingers back into one device.
+
+A cell whose pfets are hvt (the lowvar sizing) draws the same full-width HVTP band as the
+kit and abuts like a kit cell. A cell with lvt pfets (the ref sizing) can't: no HVTP may
+come within 0.38 um of its LVTN, which reaches y 2.305, so it leaves a hole in the band.
+Side by side and under a flipped kit cell that hole is harmless, but two such cells that
+meet corner to corner across a shared VPWR rail, with band cells on the other diagonal,
+leave two HVTP pieces touching at a point, which breaks hvtp.1 and hvtp.2. The first
+routed macro, built with a trial standard-Vt lowvar that also left a hole, showed exactly
+this. Because every site offset between rows gives some pair of band ends closer than 0.38
+um, no HVTP strip at the cell's sides helps, and a slice of band above the pfets would be
+0.035 um thick. So we ask for a placement rule instead: ref cells go in R0 rows only,
+which keeps them to one side of every VPWR rail. ``block/flow.tcl`` places them that way,
+and the rule stays on the pending list as a miss of the ref cells.
 
 ovt_celem2
 ----------
@@ -131,3 +144,57 @@ pin Y. Pins are A (y = 1.19, between the two A contacts), B (y = 1.19, beside it
 contact on the first column) and Y (y = 1.53, right of the output wall). The inner node
 carries the label ``Y_N``, the name in the CDL, so that a bench can reach it in a patched
 layout.
+
+Sizings
+~~~~~~~
+
+Both sizings share the layout order above. ``ref`` uses the reference listing's device
+for every transistor. ``lowvar`` was chosen by the ring study in ``study/sizing``
+(``python3 study/sizing/run.py``, a ring of five C-elements with tied inputs closed by an
+inverter, schematic level, 85 C, 5 ps maximum step), which compared L and threshold
+flavours for the spread of the ring period over the five process corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - nfet, pfet
+     - L main stacks, feedback, inverter (um)
+     - width
+     - area (um2)
+     - ring period at tt (ns)
+     - corner spread (%)
+     - mismatch sigma/mean (%)
+   * - ovt_celem2_ref
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.5, 0.5, 0.5
+     - 23 sites
+     - 28.78
+     - 7.49
+     - 32.8
+     - 0.22
+   * - ovt_celem2_lowvar
+     - nfet_01v8, pfet_01v8_hvt
+     - 1.0, 0.5, 1.0
+     - 29 sites
+     - 36.29
+     - 39.0
+     - 26.5
+     - 0.26
+
+Corner spread is (max - min) / tt over tt, ss, ff, sf and fs, and mismatch is over 8 fixed
+seeds at tt. Among the candidates, only
+standard-Vt pfets did better (22.1 % for the same lengths), but a standard-Vt pfet must
+stay 0.36 um from HVTP, so that cell would leave the same hole in the band as ref and
+fail signoff's abutment check, as it did in our trial. The long main stacks and inverter
+carry the signal, and their longer channels lower the corner spread. Mismatch is not
+better than ref (0.26 % against 0.22 %). The hvt pfets cost some of it (at L = 0.5 um the
+study gave 0.36 % for hvt pfets against 0.23 % for standard-Vt ones), and 8 samples can't
+separate 0.26 % from 0.22 % anyway. The feedback devices only hold the state, so they stay at 0.5 um to keep the
+load on ``Y_N`` and ``Y`` small. The price is speed: the lowvar ring is about five times
+slower than ref.
+
+Areas are signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml``. The
+kit has no C-element; its usual stand-in, sky130_fd_sc_hd__maj3_1 with Y fed back to one
+input, is 8 sites (10.01 um2), so ref is 2.9 times its area. Delay and energy against the
+kit come with characterisation.

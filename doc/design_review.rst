@@ -7,11 +7,12 @@ design: ordinary operation, limits and mode changes, and budgets. Every finding 
 against the kit's files or worked through again, and its fix went into the plan. These are
 findings 1 to 9, written up in "Design review of the architecture". A second review of the
 plan was made later by reading alone, with nothing simulated. Its two cases are findings 10
-and 11, from the issue "Cases from a second review of the plan".
+and 11, from the issue "Cases from a second review of the plan". Both concern parts not
+built yet, so neither has been simulated here.
 
-The last column names the check that shows each fix holds. Only the two ovt_celem2 cells
-(layout, DRC, LVS and abutment under ``signoff run``, all in progress) and the CDL lint
-exist so far, so most rows say "not built yet" with the planned check in parentheses.
+The last column names the check that shows each fix holds. So far only the two ovt_celem2
+cells, the first routed macro and the CDL lint exist, so most rows say "not built yet"
+with the planned check in parentheses. Finding 12 came from the first routed macro.
 
 Findings
 --------
@@ -36,7 +37,8 @@ Findings
      - Every W = 1.0 um device is drawn as two 0.5 um fingers. An lvt gate is kept at
        least 0.56 um from both cell sides and its channel ends at y 2.16 or below. The rule
        table holds these keep-outs (ovtempo architecture, section Template).
-     - signoff drc and abutment, routed macro DRC (in progress)
+     - signoff drc, abutment and routed on ovt_celem2_ref and ovt_celem2_lowvar, run in
+       CI (``make test``)
    * - 2
      - serious
      - If the rtz chain starts with every rail high, it clears in the same order even with
@@ -118,19 +120,35 @@ Findings
        C(1, 1) and R_F_4 rises at once. L_E_4 = 0 then clears stage 3, but R_F_4 holds, so
        the stale "0" reaches the bucket and a correct cell gives 33 tokens. In the second
        start state, with the enable high, the rails of stage 4 stay high through reset.
-     - Not yet in the plan. The cell table and the datasheet will state that while
-       RESET_B = 0 the source drives zeros and the receiver holds R_E low. The bucket holds
-       its enable low during reset in both start states and raises it after release.
+     - The cell table and the datasheet of ovt_wchb will state that while RESET_B = 0 the
+       source drives zeros and the receiver holds R_E low. The bucket holds its enable low
+       during reset in both start states and raises it after release. The rule stands in
+       ``signoff/pending`` (``unbuilt:case:wchb_reset_receiver``) until ovt_wchb is built.
      - not built yet (rtz bench, reset-cut fault)
    * - 11
      - serious
      - The STR and WCHB rings of the macro can be dead while every binding check passes.
        The rings bench sources its own SPICE circuits, nothing ties them to the macro's
        structural Verilog, and every STR and WCHB ring row is stretch.
-     - Not yet in the plan. The bench's ring circuits will be generated from the macro's
-       structural Verilog, and the rings bench will fail unless every ring starts from
-       reset and keeps oscillating, with the planned token count in the STR and WCHB rings.
+     - The bench's ring circuits will be generated from the macro's structural Verilog,
+       and the rings bench will fail unless every ring starts from reset and keeps
+       oscillating, with the planned token count in the STR and WCHB rings. The rule stands
+       in ``signoff/pending`` (``unbuilt:case:rings_from_macro``) until the bench is built.
      - not built yet (rings bench on circuits generated from the macro's Verilog)
+   * - 12
+     - serious
+     - Found by the first routed macro, not by a review. A cell with lvt pfets can't draw
+       the kit's HVTP band, because no HVTP may come within 0.38 um of its LVTN. Two such
+       cells meeting corner to corner across a shared VPWR rail, with kit cells on the
+       other diagonal, leave two HVTP pieces touching at a point, and KLayout reports
+       hvtp.1 and hvtp.2 there. signoff's abutment sample passed ovt_celem2_ref without
+       hitting this arrangement.
+     - lowvar cells use hvt pfets and draw the full band. ref cells are placed in R0 rows
+       only, so no VPWR rail has one on both sides. No cell-level fix exists for ref (any
+       band ends at the row edge come within 0.38 um of each other at some site offset),
+       so the rule stays listed as a miss in ``signoff/pending``
+       (``miss:abutment:ovt_celem2_ref_corner``).
+     - signoff routed (KLayout DRC of the macro), run in CI
 
 Other results
 -------------

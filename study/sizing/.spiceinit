@@ -1,0 +1,3 @@
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
