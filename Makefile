@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 BUILD := build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -8,13 +8,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 MERGE = ROOT / "block" / "merge_gds.py"
 BUILT_DEF = ROOT / "build" / "block" / "ovtempo_rings.def"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
 def merge(block_dir, gds_dir):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name the Python that has the klayout module"
     env = dict(os.environ, OVT_BLOCK_DIR=str(block_dir), OVT_GDS_DIR=str(gds_dir),
                OVT_LEF_DIR=str(ROOT / "build" / "lef"))
-    return subprocess.run([PYTHON, str(MERGE)], env=env, capture_output=True, text=True)
+    return subprocess.run([python, str(MERGE)], env=env, capture_output=True, text=True)
 
 
 @pytest.fixture

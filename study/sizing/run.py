@@ -2,6 +2,7 @@
 """Corner and mismatch periods of the ovt_celem2 ring for each sizing candidate."""
 
 import argparse
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +12,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parents[1] / "build" / "sizing"
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_LIB = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 SEEDS = list(range(1, 9))
