@@ -49,5 +49,6 @@ runs in parallel.
      - 1 min
      - 2 s
 
-The whole ``.ci/run`` on a fresh clone with an empty HOME took 37 s wall, installs
-included.
+The whole ``.ci/run`` took 32 s wall, installs included, measured with
+``/usr/bin/time env -i PATH="$PATH" HOME=<empty folder> CI=true bash .ci/run`` in a fresh
+clone of commit 9629756.

@@ -34,7 +34,7 @@ The numbers below are the ones in ``layout/rules.tcl``.
    * - taps
      - none in a cell; the block places sky130_fd_sc_hd__tapvpwrvgnd_1
 
-Magic writes implants and the standard-cell area marker from device types, and our lvt
+Magic writes implants and the standard-cell area marker from device types, and our
 devices have no standard-cell device type, so the bands go in as ``MASKHINTS_*``
 properties. An lvt cell also carries one LVTN rectangle over all of its gates, grown by
 0.18 um, so that Magic never leaves two LVTN pieces closer than the 0.38 um spacing rule.
@@ -183,16 +183,15 @@ flavours for the spread of the ring period over the five process corners.
      - 0.26
 
 Corner spread is (max - min) / tt over tt, ss, ff, sf and fs, and mismatch is over 8 fixed
-seeds at tt. Among the candidates, only
-standard-Vt pfets did better (22.1 % for the same lengths), but a standard-Vt pfet must
-stay 0.36 um from HVTP, so that cell would leave the same hole in the band as ref and
-fail signoff's abutment check, as it did in our trial. The long main stacks and inverter
-carry the signal, and their longer channels lower the corner spread. Mismatch is not
-better than ref (0.26 % against 0.22 %). The hvt pfets cost some of it (at L = 0.5 um the
-study gave 0.36 % for hvt pfets against 0.23 % for standard-Vt ones), and 8 samples can't
-separate 0.26 % from 0.22 % anyway. The feedback devices only hold the state, so they stay at 0.5 um to keep the
-load on ``Y_N`` and ``Y`` small. The price is speed: the lowvar ring is about five times
-slower than ref.
+seeds at tt. Among the candidates, only standard-Vt pfets did better (22.1 % for the same
+lengths), but a standard-Vt pfet must stay 0.36 um from HVTP, so that cell would leave the
+same hole in the band as ref and fail signoff's abutment check, as it did in our trial.
+The long main stacks and inverter carry the signal, and their longer channels lower the
+corner spread. Mismatch is not better than ref (0.26 % against 0.22 %). The hvt pfets cost
+some of it (at L = 0.5 um the study gave 0.36 % for hvt pfets against 0.23 % for
+standard-Vt ones), and 8 samples can't separate 0.26 % from 0.22 % anyway. The feedback
+devices only hold the state, so they stay at 0.5 um to keep the load on ``Y_N`` and ``Y``
+small. The price is speed: the lowvar ring is about five times slower than ref.
 
 Areas are signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml``. The
 kit has no C-element; its usual stand-in, sky130_fd_sc_hd__maj3_1 with Y fed back to one
