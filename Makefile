@@ -9,14 +9,23 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 TOPOLOGIES := celem2
 CELLS := ovt_celem2_ref ovt_celem2_lowvar
 
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 \
+    sky130_fd_sc_hd__dlygate4sd3_1
+CORNERS := tt_085C_1v80 ss_085C_1v80
+KIT_CORNER := tt_025C_1v80
+
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 BUILT_LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 STAMPS := $(TOPOLOGIES:%=$(BUILD)/layout/%.done)
 
-.PHONY: all views lef block test pytest signoff clean
+CHAR_SOURCES := char/char.py char/logic.py char/libertyread.py char/cells.toml char/corners.toml
+BUILT_LIB := $(CORNERS:%=$(BUILD)/lib/ovtempo__%.lib)
+CHARCHECK_LIB := $(BUILD)/charcheck/charcheck__$(KIT_CORNER).lib
+
+.PHONY: all views lef lib charcheck block test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: views block
+all: views block $(BUILT_LIB) $(BUILD)/verilog/.done $(CHARCHECK_LIB)
 
 views: $(STAMPS)
 
@@ -35,6 +44,42 @@ lef: views
 	mkdir -p lef
 	cp $(BUILT_LEF) lef/
 
+# extraction that signoff simulates, and so the characteriser too
+$(BUILD)/extracted/.done: $(GDS) $(CELLS:%=cells/%.cdl) signoff/ovtempo.toml
+	mkdir -p $(BUILD)/extracted
+	signoff extract signoff/ovtempo.toml $(CELLS) >$(BUILD)/extracted/extract.log 2>&1 \
+	    || { tail -20 $(BUILD)/extracted/extract.log; exit 1; }
+	touch $@
+
+# one ngspice session for each cell and corner; kit cells run on the kit's SPICE
+$(BUILD)/char/%.json: $(CHAR_SOURCES) $(BUILD)/extracted/.done $(BUILT_LEF)
+	python3 char/char.py --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
+
+$(BUILD)/char/$(KIT_CORNER)/sky130_%.json: $(CHAR_SOURCES)
+	python3 char/char.py --cell sky130_$* --corner $(KIT_CORNER) --out $@
+
+define LIBERTY_RULE
+$(BUILD)/lib/ovtempo__$(1).lib: $(CELLS:%=$(BUILD)/char/$(1)/%.json) char/liberty.py $(BUILT_LEF)
+	python3 char/liberty.py --name ovtempo__$(1) --corner $(1) --results $(BUILD)/char --out $$@ $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call LIBERTY_RULE,$(corner))))
+
+$(BUILD)/verilog/.done: $(BUILD)/lib/ovtempo__tt_085C_1v80.lib char/verilog.py
+	python3 char/verilog.py --lib $< --out $(BUILD)/verilog
+	touch $@
+
+$(CHARCHECK_LIB): $(KIT_CELLS:%=$(BUILD)/char/$(KIT_CORNER)/%.json) char/liberty.py
+	python3 char/liberty.py --name charcheck__$(KIT_CORNER) --corner $(KIT_CORNER) \
+	    --results $(BUILD)/char --out $@ $(KIT_CELLS)
+
+# refresh the committed Liberty and Verilog from a fresh build
+lib: $(BUILT_LIB) $(BUILD)/verilog/.done
+	mkdir -p lib verilog
+	cp $(BUILT_LIB) lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
+
+charcheck: $(CHARCHECK_LIB)
+
 block: $(BUILD)/block/ovtempo_rings.gds
 
 $(BUILD)/block/ovtempo_rings.odb: block/flow.tcl block/ovtempo_rings.v $(BUILT_LEF)
@@ -51,9 +96,12 @@ pytest:
 signoff: all
 	signoff run signoff/ovtempo.toml
 
+# both configurations always run; either failing fails the target
 test: all
 	$(MAKE) pytest
-	signoff run signoff/ovtempo.toml
+	signoff run signoff/ovtempo.toml; library=$$?; \
+	signoff run signoff/charcheck.toml; check=$$?; \
+	test $$library -eq 0 && test $$check -eq 0
 
 clean:
 	rm -rf $(BUILD)

@@ -11,8 +11,9 @@ and 11, from the issue "Cases from a second review of the plan". Both concern pa
 built yet, so neither has been simulated here.
 
 The last column names the check that shows each fix holds. So far only the two ovt_celem2
-cells, the first routed macro and the CDL lint exist, so most rows say "not built yet"
-with the planned check in parentheses. Finding 12 came from the first routed macro.
+cells, their Liberty and Verilog, the first routed macro and the CDL lint exist, so most
+rows say "not built yet" with the planned check in parentheses. Finding 12 came from the
+first routed macro.
 
 Findings
 --------
@@ -111,7 +112,10 @@ Findings
        20 ps, which resolves a 40 ps delay in one or two steps while we ask for 2 ps.
      - The characteriser states its step, and a test holds the fastest ovt_inv_x1_ref grid
        point within 0.5 ps of a 2 ps run.
-     - not built yet (characteriser test)
+     - ``tests/test_char.py::test_own_step_agrees_with_fixed_2ps`` on ovt_celem2_ref, the
+       fastest cell so far (ovt_inv_x1_ref is not drawn yet). The stated step is a
+       twentieth of the point's output transition, from 1 ps to 20 ps. At a tenth the
+       test failed (A to Y fall transition 0.61 ps off), so the step was halved.
    * - 10
      - serious
      - RESET_B only forces L_E low and leaves the C-elements alone, so reset cannot clear a

@@ -10,9 +10,13 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 | command | what it does |
 |---|---|
 | `make` | builds every view from source (layouts, GDS and LEF under `build/`) and the ring macro |
-| `make test` | builds as `make` does, runs pytest and then `signoff run signoff/ovtempo.toml` |
+| `make test` | builds as `make` does, runs pytest, then `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`; it fails if either fails |
+| `make lib` | characterises both cells at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
+| `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
 
-`make lef` copies freshly written LEF into `lef/` for committing. Only a last line of
+`make lef` copies freshly written LEF into `lef/` for committing, and `make lib` does the
+same for Liberty and Verilog. Both are compared with a fresh build by signoff's `rebuilt`
+check. Only a last line of
 `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which also names every cell, bench,
 ring and fault not built yet.
@@ -30,4 +34,15 @@ The build expects these on `PATH`, with the sky130A PDK in `$PDK_ROOT` (default 
 | ngspice | characterisation and testbenches |
 | Python 3 with pytest and numpy | own checks and their tests |
 
+signoff also calls Yosys and OpenSTA to read the Liberty.
+
 `.ci/run` installs what it needs and runs `make test` on a clean clone.
+
+## Using the Liberty and Verilog
+
+`lib/ovtempo__tt_085C_1v80.lib` and `lib/ovtempo__ss_085C_1v80.lib` hold both cells. The
+C-elements are `statetable` cells, which Yosys reads only as black boxes, so read them
+with `read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib` Yosys refuses the
+file. OpenSTA reads it as it is. `verilog/<cell>.v` models each cell with a state-holding
+UDP and a `specify` block whose delays are the tt tables at input slew 0.0531 ns and load
+3.57 fF. How the tables are made is described in `doc/characterisation.rst`.
