@@ -113,8 +113,8 @@ rises repeats its rise delay in the fall slot.
 Results
 -------
 
-The table gives the tt and ss figures at that Verilog point, from ``make lib`` on
-2026-12-20.
+The table gives the tt and ss figures at that Verilog point, from ``make lib`` on commit
+25e8b86 (the committed Liberty).
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +175,10 @@ there. The kit cells therefore keep their own index values and add the middle of
 slew interval (``split_slews`` in the cell table), 13 slews by 7 loads. Our own cells keep
 the plain 7 by 7 grid, and signoff's arcs check passes them at every point it tries.
 
-With that grid, ``signoff run signoff/charcheck.toml`` passes every check. Its reference
-check gives a median error of 11.45 % over 2548 entries (at most 25 %). The table below
-splits the same entries by cell and edge, from that run's
-``build/signoff/charcheck/models/reference.tt_025C_1v80.csv`` through
+With that grid, ``signoff run signoff/charcheck.toml`` passes every check. In its run on
+commit 25e8b86 (2026-12-20) the reference check gave a median error of 11.45 % over 2548
+entries (at most 25 %). The table below splits the same entries by cell and edge, from
+that run's ``build/signoff/charcheck/models/reference.tt_025C_1v80.csv`` through
 ``char/reference_errors.py``. A positive error means our table is slower than the kit's.
 
 .. list-table::

@@ -58,6 +58,7 @@ characteriser are from the JSON files' write times in the same run.
      - 1 min
      - 93 s, most of it in the characteriser tests that run ngspice with the models
 
-The whole ``.ci/run`` took 32 s wall, installs included, measured with
+The whole ``.ci/run`` took 252 s wall on 8 cores, installs included, measured with
 ``/usr/bin/time env -i PATH="$PATH" HOME=<empty folder> CI=true bash .ci/run`` in a fresh
-clone of commit 9629756.
+clone of commit 25e8b86 (pytest 79 s of it). Before the characteriser it took 32 s, on
+commit 9629756.
