@@ -301,7 +301,8 @@ class Characteriser:
             end_step = [float(match.group(1)) for match in
                         (re.search(r"Timestep too small; time = (\S+?),", line) for line in lines)
                         if match]
-            if not end_step or abs(end_step[0] - stop) > 1e-12:
+            # ngspice prints that time to about six digits
+            if not end_step or abs(end_step[0] - stop) > max(1e-12, stop * 1e-5):
                 break
             stop += step / 3
         check_lines(lines)

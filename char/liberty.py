@@ -14,6 +14,8 @@ from logic import LogicError, Statetable  # noqa: E402
 PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
         ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]
 MAX_TRANSITION_NS = 1.5
+# every corner is its own library, as in the kit, so the derating factor stays 1
+PROCESS_FACTOR = 1.0
 
 
 def number(value):
@@ -155,7 +157,6 @@ def cell_lines(result, spec, area):
 
 
 def header(name, corner, vdd, temp, sizes):
-    process = {"tt": 1.0, "ss": 1.0, "ff": 1.0, "sf": 1.0, "fs": 1.0}
     lines = [
         f'library ("{name}") {{',
         "    /* Written by char/liberty.py from ngspice runs of char/char.py. Do not edit. */",
@@ -171,11 +172,11 @@ def header(name, corner, vdd, temp, sizes):
         f'    default_operating_conditions : "{corner}";',
         f'    operating_conditions ("{corner}") {{',
         f"        voltage : {number(vdd)};",
-        f"        process : {number(process[corner[:2]])};",
+        f"        process : {number(PROCESS_FACTOR)};",
         f"        temperature : {number(temp)};",
         '        tree_type : "balanced_tree";',
         "    }",
-        f"    nom_process : {number(process[corner[:2]])};",
+        f"    nom_process : {number(PROCESS_FACTOR)};",
         f"    nom_temperature : {number(temp)};",
         f"    nom_voltage : {number(vdd)};",
         "    input_threshold_pct_fall : 50.0000000;",

@@ -195,5 +195,6 @@ small. The price is speed: the lowvar ring is about five times slower than ref.
 
 Areas are signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml``. The
 kit has no C-element; its usual stand-in, sky130_fd_sc_hd__maj3_1 with Y fed back to one
-input, is 8 sites (10.01 um2), so ref is 2.9 times its area. Delay and energy against the
-kit come with characterisation.
+input, is 8 sites (10.01 um2), so ref is 2.9 times its area. Delay, energy and leakage of
+both sizings are in ``doc/characterisation.rst``. A comparison with that kit stand-in has
+not been simulated yet.

@@ -9,7 +9,7 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (layouts, GDS and LEF under `build/`) and the ring macro |
+| `make` | builds every view from source under `build/` (layouts, GDS, LEF, extracted netlists, Liberty and Verilog), the ring macro and the Liberty of the kit-cell check |
 | `make test` | builds as `make` does, runs pytest, then `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`; it fails if either fails |
 | `make lib` | characterises both cells at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
