@@ -246,9 +246,10 @@ dlygate4sd3_1 is about a fifth faster than the kit's tables in both edges.
 
 Signoff compares energy, capacitance and leakage only within a factor of 1.35, and sums
 rise and fall energy. ``tests/test_char_figures.py`` therefore compares each with a plain
-ngspice deck of its own on inv_1. In a run of that test on the build of commit 25e8b86 the rise energy at slew 0.038 ns and
-67.9 fF was 5.28 fJ against 5.45 fJ, the fall energy -1.33 fJ against -1.33 fJ, the
-capacitance 2.056 fF both ways, and the leakage 3.46 and 5.96 pW both ways. The 3 % in
+ngspice deck of its own on inv_1. Run on the tables that ``make charcheck`` builds from
+commit 25e8b86 on, it gave a rise energy at slew 0.038 ns and 67.9 fF of 5.28 fJ against
+5.45 fJ, a fall energy of -1.33 fJ both ways, a capacitance of 2.056 fF both ways, and
+leakage of 3.46 and 5.96 pW both ways. The 3 % in
 rise energy is the step: it is a small difference of the supply energy (225 fJ) and
 C_load × VDD² (220 fJ). The fall energy is negative because the rising input couples
 charge back into VPWR through the pfet gate.
