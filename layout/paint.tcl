@@ -114,3 +114,264 @@ proc order_ports {names} {
         incr index
     }
 }
+
+# Gate columns
+#
+# A cell body is a row of gate columns, each shared by an nfet and a pfet, over one or
+# more strips of n and p diffusion. Every region beside a column names its n-side and
+# p-side net and how its contact reaches that net:
+#   rail  li1 to the rail
+#   bar   li1 to a bar beside the rail, joined with the other regions of that net
+#   tab   met1 from the rail, for a rail region inside a bar's span
+#   wall  li1 across the channel to the p-side contact (p-side way is ignored)
+#   bus   a widened li1 pad, for a met1 bus that the cell script draws
+set y(ndiff1) $rule(ndiff_y)
+set y(ndiff2) [expr {$y(ndiff1) + $rule(finger_w)}]
+set y(pdiff1) $rule(pdiff_y)
+set y(pdiff2) [expr {$y(pdiff1) + $rule(finger_w)}]
+set y(ncut) $rule(ncut_y)
+set y(pcut) $rule(pcut_y)
+set y(nbar1) [expr {$rule(vgnd_li_y2) + $rule(li_space)}]
+set y(nbar2) [expr {$y(nbar1) + $rule(li_w)}]
+set y(pbar2) [expr {$rule(vpwr_li_y1) - $rule(li_space)}]
+set y(pbar1) [expr {$y(pbar2) - $rule(li_w)}]
+set y(low) [track_y 3]
+set y(up) [track_y 4]
+set y(bbar2) [expr {$rule(height) - $rule(poly_to_edge)}]
+set y(bbar1) [expr {$y(bbar2) - $rule(poly_w)}]
+
+# Gate edges and region centres of the strips, centred in a cell of the given width.
+# strips is a list of {gates regions}; lengths has one entry per column of all strips.
+proc column_edges {name strips lengths width} {
+    global rule
+    set half [expr {$rule(contact) / 2.0}]
+    set cut_region [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
+    set end_region [expr {$rule(diff_encl_dir) + $rule(contact) + $rule(contact_to_gate)}]
+    set gap [expr {2 * $end_region + $rule(diff_space)}]
+
+    set span [expr {$gap * ([llength $strips] - 1)}]
+    foreach strip $strips {
+        set span [expr {$span + $cut_region * ([llength [lindex $strip 0]] - 1)}]
+    }
+    foreach length $lengths {
+        set span [expr {$span + $length}]
+    }
+    set x [expr {round(($width - $span) / 2.0 * 200) / 200.0}]
+    if {$x < $rule(gate_side)} {
+        error "$name: gates $x um from the side, less than $rule(gate_side)"
+    }
+
+    set left {}
+    set right {}
+    set centre {}
+    set column 0
+    foreach strip $strips {
+        set first [llength $left]
+        foreach gate [lindex $strip 0] {
+            lappend left $x
+            set length [lindex $lengths $column]
+            lappend right [expr {$x + $length}]
+            set x [expr {$x + $length + $cut_region}]
+            incr column
+        }
+        set last [expr {[llength $left] - 1}]
+        lappend centre [expr {[lindex $left $first] - $rule(contact_to_gate) - $half}]
+        for {set k $first} {$k <= $last} {incr k} {
+            lappend centre [expr {[lindex $right $k] + $rule(contact_to_gate) + $half}]
+        }
+        set x [expr {$x - $cut_region + $gap}]
+    }
+    if {$column != [llength $lengths]} {
+        error "$name: [llength $lengths] gate lengths for $column columns"
+    }
+    return [list left $left right $right centre $centre]
+}
+
+# Diffusion, gates, contacts, bars and channel poly bars of the strips. The columns of
+# gate $tied rise to a poly bar along the top of the cell. Returns the bus pads as a
+# dict of n<net> or p<net> to their x.
+proc draw_columns {edges strips nfet pfet tied} {
+    global rule y
+    array set e $edges
+    set half [expr {$rule(contact) / 2.0}]
+    set end_region [expr {$rule(diff_encl_dir) + $rule(contact) + $rule(contact_to_gate)}]
+    set gates [concat {*}[lmap strip $strips {lindex $strip 0}]]
+    set regions [concat {*}[lmap strip $strips {lindex $strip 1}]]
+
+    # strips and gates
+    set first 0
+    foreach strip $strips {
+        set last [expr {$first + [llength [lindex $strip 0]] - 1}]
+        set xd1 [expr {[lindex $e(left) $first] - $end_region}]
+        set xd2 [expr {[lindex $e(right) $last] + $end_region}]
+        paint_um ndiff $xd1 $y(ndiff1) $xd2 $y(ndiff2)
+        paint_um pdiff $xd1 $y(pdiff1) $xd2 $y(pdiff2)
+        set first [expr {$last + 1}]
+    }
+    set poly1 [expr {$y(ndiff1) - $rule(poly_endcap)}]
+    set poly2 [expr {$y(pdiff2) + $rule(poly_endcap)}]
+    foreach xl $e(left) xr $e(right) gate $gates {
+        set top [expr {$gate eq $tied ? $y(bbar2) : $poly2}]
+        paint_um poly $xl $poly1 $xr $top
+        paint_um $nfet $xl $y(ndiff1) $xr $y(ndiff2)
+        paint_um $pfet $xl $y(pdiff1) $xr $y(pdiff2)
+    }
+    set tiedcols [lsearch -all $gates $tied]
+    if {[llength $tiedcols] > 1} {
+        paint_um poly [lindex $e(left) [lindex $tiedcols 0]] $y(bbar1) \
+            [lindex $e(right) [lindex $tiedcols end]] $y(bbar2)
+    }
+
+    # diffusion contacts and their li1
+    set ntop [expr {$y(ncut) + $half + $rule(li_encl_dir)}]
+    set pbot [expr {$y(pcut) - $half - $rule(li_encl_dir)}]
+    set wall_nbot [expr {$y(nbar2) + $rule(li_space)}]
+    set wall_ptop [expr {$y(pbar1) - $rule(li_space)}]
+    set bars {}
+    set buses {}
+    foreach xc $e(centre) region $regions {
+        lassign $region nnet nway pnet pway
+        cut ndc $xc $y(ncut)
+        cut pdc $xc $y(pcut)
+        set xl [expr {$xc - $half}]
+        set xr [expr {$xc + $half}]
+        switch $nway {
+            rail { paint_um locali $xl $rule(vgnd_li_y1) $xr $ntop }
+            bar  { paint_um locali $xl $y(nbar1) $xr $ntop; dict lappend bars n$nnet $xc }
+            tab  {
+                # widened to meet the li1 minimum area between the bar and the channel
+                paint_um locali [expr {$xl - 0.04}] $wall_nbot [expr {$xr + 0.04}] $ntop
+                cut mcon $xc $y(ncut)
+                paint_um metal1 [expr {$xl - $rule(m1_encl)}] $rule(vgnd_m1_y2) \
+                    [expr {$xr + $rule(m1_encl)}] [expr {$y(ncut) + $half + $rule(m1_encl_dir)}]
+            }
+            bus  {
+                paint_um locali [expr {$xl - 0.04}] $wall_nbot [expr {$xr + 0.04}] $ntop
+                dict lappend buses n$nnet $xc
+            }
+            wall { paint_um locali $xl $wall_nbot $xr $wall_ptop }
+            default { error "unknown n-side way $nway" }
+        }
+        switch $pway {
+            rail { paint_um locali $xl $pbot $xr $rule(vpwr_li_y2) }
+            bar  { paint_um locali $xl $pbot $xr $y(pbar2); dict lappend bars p$pnet $xc }
+            tab  {
+                paint_um locali $xl $pbot $xr $wall_ptop
+                cut mcon $xc $y(pcut)
+                paint_um metal1 [expr {$xl - $rule(m1_encl)}] [expr {$y(pcut) - $half - $rule(m1_encl_dir)}] \
+                    [expr {$xr + $rule(m1_encl)}] $rule(vpwr_m1_y1)
+            }
+            bus  {
+                paint_um locali [expr {$xl - 0.04}] $pbot [expr {$xr + 0.04}] $wall_ptop
+                dict lappend buses p$pnet $xc
+            }
+            wall {}
+            default { error "unknown p-side way $pway" }
+        }
+    }
+    dict for {net xs} $bars {
+        set x1 [expr {[lindex $xs 0] - $half}]
+        set x2 [expr {[lindex $xs end] + $half}]
+        if {[string index $net 0] eq "n"} {
+            paint_um locali $x1 $y(nbar1) $x2 $y(nbar2)
+        } else {
+            paint_um locali $x1 $y(pbar1) $x2 $y(pbar2)
+        }
+    }
+
+    # channel poly bars for adjacent columns of one gate in a strip
+    set cbar1 [expr {$y(low) - $half - $rule(poly_encl_dir)}]
+    set cbar2 [expr {$y(low) + $half + $rule(poly_encl_dir)}]
+    set first 0
+    foreach strip $strips {
+        set last [expr {$first + [llength [lindex $strip 0]] - 1}]
+        for {set k $first} {$k < $last} {incr k} {
+            set gate [lindex $gates $k]
+            if {$gate ne $tied && $gate eq [lindex $gates [expr {$k + 1}]]} {
+                paint_um poly [lindex $e(left) $k] $cbar1 [lindex $e(right) [expr {$k + 1}]] $cbar2
+            }
+        }
+        set first [expr {$last + 1}]
+    }
+    return $buses
+}
+
+# met1 line at height y joining li1 points xs, with a via on each
+proc met1_bus {y xs} {
+    global rule
+    set xs [lsort -real $xs]
+    set half [expr {$rule(contact) / 2.0}]
+    foreach x $xs {
+        mcon_m1 $x $y
+    }
+    paint_um metal1 [lindex $xs 0] [expr {$y - $half - $rule(m1_encl)}] \
+        [lindex $xs end] [expr {$y + $half + $rule(m1_encl)}]
+}
+
+# poly contact on the low channel track with its li1 pad
+proc poly_contact {x along} {
+    global y
+    cut pc $x $y(low)
+    li_pad $x $y(low) $along
+}
+
+# li1 along a channel track from x1 to x2
+proc track_li {x1 x2 ytrack} {
+    global rule
+    set half [expr {$rule(contact) / 2.0}]
+    if {$x1 > $x2} {
+        lassign [list $x1 $x2] x2 x1
+    }
+    paint_um locali [expr {$x1 - $half}] [expr {$ytrack - $half}] [expr {$x2 + $half}] [expr {$ytrack + $half}]
+}
+
+# index of the li1 track at or beyond x, toward the given side
+proc track_toward {x side} {
+    global rule
+    set position [expr {($x - $rule(track_x0)) / $rule(track_dx)}]
+    switch $side {
+        right   { return [expr {int(ceil($position))}] }
+        left    { return [expr {int(floor($position))}] }
+        nearest { return [expr {int(round($position))}] }
+    }
+    error "unknown side $side"
+}
+
+# Empty cell on the row template for the strips of a sizing, with one LVTN rectangle over
+# every gate of an lvt cell and the kit's HVTP band in a cell of hvt pfets. Returns the
+# column edges.
+proc start_cell {name spec strips} {
+    global rule y
+    array set s $spec
+    set width [expr {$s(sites) * $rule(site)}]
+    set edges [column_edges $name $strips $s(lengths) $width]
+
+    # start from an empty cell, never from a .mag left by an earlier run
+    file delete -force $name.mag
+    load $name
+    snap internal
+    set hints {}
+    if {$s(nfet) eq "nmoslvt"} {
+        set grow $rule(lvtn_grow)
+        lappend hints LVTN [list [expr {[lindex [dict get $edges left] 0] - $grow}] \
+            [expr {$y(ndiff1) - $grow}] [expr {[lindex [dict get $edges right] end] + $grow}] \
+            [expr {$y(pdiff2) + $grow}]]
+    }
+    if {$s(pfet) eq "pmoshvt"} {
+        lappend hints HVTP [list 0 $rule(hvtp_y1) $width $rule(hvtp_y2)]
+    }
+    row_template $name $width $hints
+    return $edges
+}
+
+# GDS and LEF of each cell, under $OVT_BUILD (default build)
+proc write_views {names} {
+    global env
+    set out [file normalize [expr {[info exists env(OVT_BUILD)] ? $env(OVT_BUILD) : "build"}]]
+    file mkdir [file join $out gds] [file join $out lef]
+    foreach name $names {
+        load $name
+        gds write [file join $out gds $name.gds]
+        lef write [file join $out lef $name.lef]
+    }
+}

@@ -38,6 +38,10 @@ array set rule {
     lvt_gate_top    2.16
     ndiff_to_nwell  0.34
     finger_w        0.5
+    ndiff_y         0.39
+    pdiff_y         1.625
+    ncut_y          0.76
+    pcut_y          1.95
 
     poly_w          0.15
     poly_space      0.21
