@@ -22,7 +22,7 @@ CHAR_SOURCES := char/char.py char/logic.py char/libertyread.py char/cells.toml c
 BUILT_LIB := $(CORNERS:%=$(BUILD)/lib/ovtempo__%.lib)
 CHARCHECK_LIB := $(BUILD)/charcheck/charcheck__$(KIT_CORNER).lib
 
-.PHONY: all views lef lib charcheck block test pytest signoff clean
+.PHONY: all views lef lib charcheck block hold test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: views block $(BUILT_LIB) $(BUILD)/verilog/.done $(CHARCHECK_LIB)
@@ -89,6 +89,11 @@ $(BUILD)/block/ovtempo_rings.odb: block/flow.tcl block/ovtempo_rings.v $(BUILT_L
 
 $(BUILD)/block/ovtempo_rings.gds: $(BUILD)/block/ovtempo_rings.odb block/merge_gds.py $(GDS)
 	OVT_LEF_DIR=$(BUILD)/lef $(PYTHON_EXE) block/merge_gds.py
+
+# hold bench at tt on the extracted C-elements, outside signoff
+hold: $(BUILD)/extracted/.done
+	python3 benches/hold_run.py --corner tt --dir $(BUILD)/hold \
+	    $(BUILD)/extracted/ovt_celem2_ref.spice $(BUILD)/extracted/ovt_celem2_lowvar.spice
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
