@@ -6,8 +6,8 @@ export PDK_ROOT PYTHON_EXE
 BUILD := build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-TOPOLOGIES := celem2
-CELLS := ovt_celem2_ref ovt_celem2_lowvar
+TOPOLOGIES := celem2 celem2ib_r
+CELLS := ovt_celem2_ref ovt_celem2_lowvar ovt_celem2ib_r_ref ovt_celem2ib_r_lowvar
 
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 \
     sky130_fd_sc_hd__dlygate4sd3_1
@@ -38,21 +38,33 @@ $(BUILD)/layout/%.done: layout/%.tcl layout/rules.tcl layout/paint.tcl
 	touch $@
 
 $(GDS) $(BUILT_LEF): $(STAMPS)
+	test -f $@
 
 # refresh the committed LEF from a fresh build
 lef: views
 	mkdir -p lef
 	cp $(BUILT_LEF) lef/
 
-# extraction that signoff simulates, and so the characteriser too
+# Extraction that signoff simulates, and so the characteriser too. A netlist is replaced
+# only when its text changed, so that a rebuilt layout with the same devices and
+# parasitics, or an edit of the configuration, does not start the characterisation again.
 $(BUILD)/extracted/.done: $(GDS) $(CELLS:%=cells/%.cdl) signoff/ovtempo.toml
-	mkdir -p $(BUILD)/extracted
-	signoff extract signoff/ovtempo.toml $(CELLS) >$(BUILD)/extracted/extract.log 2>&1 \
-	    || { tail -20 $(BUILD)/extracted/extract.log; exit 1; }
+	rm -rf $(BUILD)/extracted/new
+	mkdir -p $(BUILD)/extracted/new
+	signoff extract --out $(BUILD)/extracted/run --to $(BUILD)/extracted/new signoff/ovtempo.toml $(CELLS) \
+	    >$(BUILD)/extracted/extract.log 2>&1 || { tail -20 $(BUILD)/extracted/extract.log; exit 1; }
+	for cell in $(CELLS); do \
+	    cmp -s $(BUILD)/extracted/new/$$cell.spice $(BUILD)/extracted/$$cell.spice \
+	        || cp $(BUILD)/extracted/new/$$cell.spice $(BUILD)/extracted/$$cell.spice || exit 1; \
+	done
 	touch $@
 
+$(CELLS:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/.done
+	test -f $@
+
 # one ngspice session for each cell and corner; kit cells run on the kit's SPICE
-$(BUILD)/char/%.json: $(CHAR_SOURCES) $(BUILD)/extracted/.done $(BUILT_LEF)
+.SECONDEXPANSION:
+$(BUILD)/char/%.json: $(CHAR_SOURCES) $(BUILD)/extracted/$$(notdir $$*).spice
 	python3 char/char.py --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@
 
 $(BUILD)/char/$(KIT_CORNER)/sky130_%.json: $(CHAR_SOURCES)

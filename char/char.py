@@ -37,6 +37,16 @@ CAP_POINT = (2, 0)
 LEVEL_MARGIN = 0.01
 STOP_GRID = 10e-12
 STOP_TRIES = 3
+# A recovery, removal or pulse width is the least time between the two edges at which the
+# output still ends at its rail and first crosses 50 % at most 10 % later than with the edges
+# far apart. Where the output must stand, it may stray at most 10 % of the swing further.
+# The first crossing is taken because a fast related edge that comes while the output is
+# near 50 % couples it back across (lowvar, up to 0.17 ns later), although the cell stores.
+DEGRADE = 0.10
+FINAL_MARGIN = 0.10
+RACE_RESOLUTION_PS = 0.5
+FAR_NS = 1.0
+FIRST_EVENT_NS = 0.2
 
 
 class CharError(Exception):
@@ -268,6 +278,8 @@ class Characteriser:
         self.corner = corner
         self.vdd = float(corner["vdd"])
         self.logic = cell_logic(spec)
+        if spec.get("clear"):
+            self.logic.clear_level(spec["clear"])
         self.fixed_step = fixed_step_ps * 1e-12 if fixed_step_ps else None
         self.netlist = netlist
         if not netlist.is_file():
@@ -292,7 +304,9 @@ class Characteriser:
         commands = [f"alter cload = {load:.6g}"]
         commands += pwl_commands(self.logic, vectors, times, ramps, self.vdd)
         self.session.run(commands)
+        return edge, self.tran(stop, step)
 
+    def tran(self, stop, step):
         # ngspice 45 can still abort on the very last step, at the stop time itself; such a
         # run is repeated a third of a step longer
         for _ in range(STOP_TRIES):
@@ -306,7 +320,7 @@ class Characteriser:
                 break
             stop += step / 3
         check_lines(lines)
-        return edge, stop * (1 - 1e-7)
+        return stop * (1 - 1e-7)
 
     def arc_point(self, side, pin, out_edge, slew, load, settle, step):
         logic, vdd, out = self.logic, self.vdd, self.output
@@ -408,6 +422,222 @@ class Characteriser:
                                "state": state, "power": -values["ileak"] * self.vdd})
         return states
 
+    # clear pin checks
+
+    def levels_through(self, start, state, events):
+        """The output before the events and after each, in the order of their times."""
+        vector = dict(start)
+        state, output = self.logic.settle(vector, state)
+        levels = [output]
+        for pin, _, _ in sorted(events, key=lambda event: event[1]):
+            vector[pin] = 1 - vector[pin]
+            state, output = self.logic.settle(vector, state)
+            levels.append(output)
+        return levels
+
+    def event_run(self, path, events, load, step, settle, before, direction=None, origin=None,
+                  between=False):
+        """One run from the end of path, then events (pin, time of its 50 % crossing, slew)
+        that each turn their pin over. Times are from the first event."""
+        inputs, vdd, out = self.logic.inputs, self.vdd, self.output
+        minimum_ramp = 0.01e-9 / (SLEW_HIGH - SLEW_LOW)
+        ramps = [slew / (SLEW_HIGH - SLEW_LOW) for _, _, slew in events]
+        starts = [time - ramp / 2 for (_, time, _), ramp in zip(events, ramps)]
+        lead = LEAD_NS * 1e-9 if len(path) > 1 else FIRST_EVENT_NS * 1e-9
+        for _ in range(SETTLE_TRIES):
+            first = lead * len(path)
+            zero = first - min(starts)
+            last = zero + max(start + ramp for start, ramp in zip(starts, ramps))
+            stop = math.ceil((last + settle) / STOP_GRID) * STOP_GRID + step / 2
+
+            # inputs
+            commands = [f"alter cload = {load:.6g}"]
+            for pin in inputs:
+                level = path[0][pin]
+                track = [(0.0, level)]
+                for k in range(1, len(path)):
+                    if path[k][pin] != level:
+                        track += [(k * lead, level), (k * lead + minimum_ramp, path[k][pin])]
+                        level = path[k][pin]
+                for (name, _, _), start, ramp in sorted(zip(events, starts, ramps),
+                                                        key=lambda event: event[1]):
+                    if name != pin:
+                        continue
+                    start += zero
+                    if start < track[-1][0] - 1e-15:
+                        raise CharError(f"{self.cell}: edges of {pin} overlap")
+                    if start > track[-1][0] + 1e-15:
+                        track.append((start, level))
+                    level = 1 - level
+                    track.append((start + ramp, level))
+                if len(track) == 1:
+                    track.append((1e-9, level))
+                values = " ".join(f"{time:.12g} {vdd * value:.6g}" for time, value in track)
+                commands.append(f"alter @vin_{net(pin)}[pwl] = [ {values} ]")
+            self.session.run(commands)
+            stop = self.tran(stop, step)
+
+            # output
+            quiet = first - lead / 2 if len(path) > 1 else 0.0
+            commands = [
+                f"meas tran vpremin min v({out}) from={quiet:.12g} to={first:.12g}",
+                f"meas tran vpremax max v({out}) from={quiet:.12g} to={first:.12g}",
+                f"meas tran vend find v({out}) at={stop:.12g}",
+                f"meas tran vtop max v({out}) from={first:.12g} to={stop:.12g}",
+                f"meas tran vbottom min v({out}) from={first:.12g} to={stop:.12g}",
+            ]
+            if direction:
+                marks = (SLEW_LOW, SLEW_HIGH) if direction == "rise" else (SLEW_HIGH, SLEW_LOW)
+                commands += [
+                    f"meas tran tcross when v({out})={vdd / 2:.6g} {direction}=1 td={first:.12g}",
+                    f"meas tran tfirst when v({out})={marks[0] * vdd:.6g} {direction}=1 "
+                    f"td={first:.12g}",
+                    f"meas tran tsecond when v({out})={marks[1] * vdd:.6g} {direction}=1 "
+                    f"td={first:.12g}",
+                ]
+            if between:
+                second = zero + sorted(starts)[1]
+                commands.append(f"meas tran vbetween find v({out}) at={second:.12g}")
+            lines = self.session.run(commands, check_errors=False)
+            values = parse_measures(lines, ["vpremin", "vpremax", "vend", "vtop", "vbottom"]
+                                    + ["vbetween"] * between)
+            values.update(read_measures(lines, ["tcross", "tfirst", "tsecond"]))
+            if max(abs(values["vpremin"] - vdd * before),
+                   abs(values["vpremax"] - vdd * before)) > LEVEL_MARGIN * vdd:
+                if len(path) == 1:
+                    raise CharError(f"{self.cell}: output not at {before} at the first edge "
+                                    f"from {path[0]}")
+                lead *= 2
+                continue
+            crossing = values.get("tcross")
+            delay = None
+            if origin is not None and crossing is not None:
+                delay = crossing - (zero + events[origin][1])
+            transition = None
+            if "tfirst" in values and "tsecond" in values:
+                transition = abs(values["tsecond"] - values["tfirst"])
+            stray = values["vtop"] / vdd if before == 0 else 1 - values["vbottom"] / vdd
+            return {"final": values["vend"], "delay": delay, "stray": stray,
+                    "transition": transition, "between": values.get("vbetween")}
+        raise CharError(f"{self.cell}: output not settled before the first edge "
+                        f"in {SETTLE_TRIES} tries")
+
+    def least_time(self, start, state, events, load, floor=None):
+        """The least gap in events(gap) at which the cell ends as with the edges far apart,
+        pushed out or disturbed by at most DEGRADE. Without a floor the two edges swap
+        places below zero, and the two orders must end differently."""
+        logic, vdd = self.logic, self.vdd
+        path = logic.path_to(start, state)
+        ramps = sum(slew for _, _, slew in events(0.0)) / (SLEW_HIGH - SLEW_LOW)
+        far = ramps + FAR_NS * 1e-9
+        due = self.levels_through(start, state, events(far))
+        expected = due[-1]
+        if floor is None and self.levels_through(start, state, events(-far))[-1] == expected:
+            raise CharError(f"{self.cell}: the order of {events(far)} does not matter")
+        origin = 0 if due[1] != due[0] else 1 if due[2] != due[1] else None
+        direction = None
+        if origin is not None:
+            direction = "rise" if due[origin + 1] else "fall"
+        step = MAX_STEP_PS * 1e-12
+
+        # far apart, both ways round, until settled and at a step that fits
+        for _ in range(SETTLE_TRIES):
+            runs, settled = [], True
+            for gap in [far] if floor is not None else [far, -far]:
+                levels = self.levels_through(start, state, events(gap))
+                moved = next((k for k in (0, 1) if levels[k + 1] != levels[k]), None)
+                own = None if moved is None else "rise" if levels[moved + 1] else "fall"
+                order = sorted(range(2), key=lambda k: events(gap)[k][1])
+                run = self.event_run(path, events(gap), load, step, far, levels[0], own,
+                                     None if moved is None else order[moved], between=True)
+                settled &= settled_at(run, levels, vdd)
+                runs.append(run)
+            if not settled:
+                far *= 2
+                continue
+            wanted = fitting_step([run["transition"] for run in runs])
+            if step > wanted * 1.001:
+                step = wanted
+                continue
+            break
+        else:
+            raise CharError(f"{self.cell}: edges {events(far)} not settled or no fitting step "
+                            f"in {SETTLE_TRIES} tries")
+
+        reference = runs[0]
+        if direction and reference["delay"] is None:
+            raise CharError(f"{self.cell}: no output crossing with edges {events(far)}")
+
+        def passes(gap):
+            run = self.event_run(path, events(gap), load, step, far, due[0], direction, origin)
+            return race_passes(reference, run, expected, vdd)
+
+        if floor is None:
+            return least_passing(passes, -far, far, RACE_RESOLUTION_PS * 1e-12)
+        if passes(floor):
+            return floor
+        return least_passing(passes, floor, far, RACE_RESOLUTION_PS * 1e-12)
+
+    def recovery_removal(self, race, kind, related_slew, pin_slew, load):
+        """Recovery: the release comes first and the related edge must wait. Removal: the
+        related edge comes first and the release must wait."""
+        release = (self.spec["clear"], pin_slew)
+        edge = (race["related"], related_slew)
+        first, second = (release, edge) if kind == "recovery" else (edge, release)
+
+        def events(gap):
+            return [(first[0], 0.0, first[1]), (second[0], gap, second[1])]
+        return self.least_time(race["start"], 0, events, load)
+
+    def pulse_width(self, vector, state, slew, load):
+        """An active pulse of the clear pin from a held state. It is never given as shorter
+        than one full edge of that slew."""
+        pin = self.spec["clear"]
+
+        def events(width):
+            return [(pin, 0.0, slew), (pin, width, slew)]
+        return self.least_time(vector, state, events, load,
+                               floor=slew / (SLEW_HIGH - SLEW_LOW))
+
+    def clear_checks(self, slews, loads):
+        pin, logic = self.spec["clear"], self.logic
+        active = logic.clear_level(pin)
+        release_edge = "rise" if active == 0 else "fall"
+        check_slews = [slews[0], slews[len(slews) // 2], slews[-1]]
+        load = loads[0] * 1e-12
+        checks = []
+
+        # recovery and removal against each related edge
+        grouped = {}
+        for race in logic.races(pin):
+            grouped.setdefault((race["related"], race["related_edge"]), []).append(race)
+        for (related, related_edge), races in grouped.items():
+            for kind in ("recovery", "removal"):
+                tables = [[[self.recovery_removal(race, kind, related_slew * 1e-9,
+                                                  pin_slew * 1e-9, load) * 1e9
+                            for pin_slew in check_slews] for related_slew in check_slews]
+                          for race in races]
+                checks.append({"kind": kind, "pin": pin, "related": related,
+                               "related_edge": related_edge, "pin_edge": release_edge,
+                               "slews_ns": check_slews, "values": greatest(tables),
+                               "sides": [when_text(race["start"], [p for p in logic.inputs
+                                                                   if p not in (pin, related)])
+                                         for race in races]})
+
+        # pulse width of the active level
+        sides = logic.pulse_sides(pin)
+        if sides:
+            widths = [[self.pulse_width(vector, state, slew * 1e-9, load) * 1e9
+                       for slew in check_slews] for vector, state in sides]
+            checks.append({"kind": "min_pulse_width", "pin": pin, "related": pin,
+                           "pin_edge": "fall" if active == 0 else "rise",
+                           "slews_ns": check_slews, "values": greatest(widths),
+                           "sides": [when_text(dict(vector, **{logic.output: state}),
+                                               [p for p in logic.inputs if p != pin]
+                                               + [logic.output])
+                                     for vector, state in sides]})
+        return checks
+
     def run(self, grid, points=None):
         slews, loads = grid
         leakage = self.leakage()
@@ -424,7 +654,10 @@ class Characteriser:
                                                          if p != planned["pin"]])
                                    for s in planned["sides"]],
                          **kept})
-        return {"leakage": leakage, "arcs": arcs}
+        result = {"leakage": leakage, "arcs": arcs}
+        if self.spec.get("clear") and points is None:
+            result["constraints"] = self.clear_checks(slews, loads)
+        return result
 
     def sweep(self, planned, side, slews, loads, leakage, points):
         rows, columns = len(slews), len(loads)
@@ -469,7 +702,8 @@ class Characteriser:
         self.session.close()
 
 
-def parse_measures(lines, names):
+def read_measures(lines, names):
+    """The named measures that ngspice printed. One it could not make is left out."""
     values = {}
     for line in lines:
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
@@ -480,6 +714,64 @@ def parse_measures(lines, names):
                 raise CharError(f"garbled measure line: '{line.strip()}'") from error
             if not math.isfinite(values[match.group(1).lower()]):
                 raise CharError(f"measure line is not a number: '{line.strip()}'")
+    return values
+
+
+def race_passes(reference, run, expected, vdd):
+    """Whether a run ends at the expected level and is pushed out or disturbed by at most
+    DEGRADE against the reference run, whose edges are far apart."""
+    if abs(run["final"] - expected * vdd) > FINAL_MARGIN * vdd:
+        return False
+    if reference["delay"] is not None:
+        return run["delay"] is not None and run["delay"] <= (1 + DEGRADE) * reference["delay"]
+    return run["stray"] <= reference["stray"] + DEGRADE
+
+
+def settled_at(run, levels, vdd):
+    """Whether the output sits at its levels when the second edge starts and at the end."""
+    return max(abs(run["between"] - vdd * levels[1]),
+               abs(run["final"] - vdd * levels[2])) <= LEVEL_MARGIN * vdd
+
+
+def fitting_step(transitions):
+    """The maximum step for the fastest of these output transitions; None is no transition."""
+    found = [transition for transition in transitions if transition]
+    if not found:
+        return MAX_STEP_PS * 1e-12
+    return min(MAX_STEP_PS * 1e-12, max(MIN_STEP_PS * 1e-12, min(found) / STEPS_PER_TRANSITION))
+
+
+def least_passing(passes, low, high, resolution):
+    """The least value above low at which passes() holds, to within resolution. passes(high)
+    is known to hold and passes(low) not to."""
+    if not resolution > 0 or not low < high:
+        raise CharError(f"no interval to search between {low:.4g} and {high:.4g}")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def greatest(tables):
+    """Point by point, the greatest of several equal-shaped tables (lists or lists of lists)."""
+    if not tables:
+        raise CharError("no side state to take a constraint from")
+    first = tables[0]
+    if any(isinstance(row, list) for row in first):
+        if any(len(table) != len(first) for table in tables):
+            raise CharError("side states have unequal constraint tables")
+        return [greatest([table[i] for table in tables]) for i in range(len(first))]
+    if any(len(table) != len(first) or any(isinstance(value, list) for value in table)
+           for table in tables):
+        raise CharError("side states have unequal constraint tables")
+    return [max(values) for values in zip(*tables)]
+
+
+def parse_measures(lines, names):
+    values = read_measures(lines, names)
     missing = [name for name in names if name not in values]
     if missing:
         failed = [line.strip() for line in lines if re.search(r"error|fail", line, re.I)]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from char import CharError, expand, load_tables  # noqa: E402
-from logic import LogicError, Statetable  # noqa: E402
+from logic import CellLogic, LogicError, Statetable  # noqa: E402
 
 PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
         ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]
@@ -62,7 +62,7 @@ def table_group(kind, template, slews, loads, values, indent):
             f"{pad}}}"]
 
 
-def check_complete(result):
+def check_complete(result, spec):
     for arc in result["arcs"]:
         for key in ("delay", "transition", "energy"):
             table = arc[key]
@@ -73,6 +73,65 @@ def check_complete(result):
                                 f"has an incomplete {key} table")
     if "capacitance" not in result:
         raise CharError(f"{result['cell']}: no pin capacitance")
+    if spec.get("clear"):
+        check_constraints(result, spec)
+
+
+def check_constraints(result, spec):
+    """The clear pin has a recovery and a removal for each race the function has, and a pulse
+    width, each complete."""
+    logic = CellLogic(spec["inputs"], spec["output"], statetable=spec["statetable"],
+                      state_function=spec.get("state_function"))
+    pin = spec["clear"]
+    wanted = {(kind, race["related"], race["related_edge"])
+              for race in logic.races(pin) for kind in ("recovery", "removal")}
+    if logic.pulse_sides(pin):
+        wanted.add(("min_pulse_width", pin, None))
+    given = result.get("constraints")
+    if not isinstance(given, list):
+        raise CharError(f"{result['cell']}: no constraints of the clear pin {pin}")
+    found = set()
+    for check in given:
+        key = (check["kind"], check["related"], check.get("related_edge"))
+        slews = check["slews_ns"]
+        pulse = check["kind"] == "min_pulse_width"
+        rows = [check["values"]] if pulse else check["values"]
+        whole = len(rows) == (1 if pulse else len(slews)) and all(
+            len(row) == len(slews) and all(isinstance(value, (int, float)) for value in row)
+            for row in rows)
+        if key not in wanted or key in found or check["pin"] != pin or not whole:
+            raise CharError(f"{result['cell']}: {check['kind']} of {pin} against "
+                            f"{check['related']} is unexpected or incomplete")
+        found.add(key)
+    if wanted - found:
+        raise CharError(f"{result['cell']}: missing {sorted(map(str, wanted - found))}")
+
+
+def timing_type(arc, spec):
+    # An active clear only ever lowers the output; its release can raise it, and that is a
+    # plain arc.
+    return "clear" if arc["pin"] == spec.get("clear") and arc["out_edge"] == "fall" \
+        else "combinational"
+
+
+def constraint_lines(check):
+    slews = check["slews_ns"]
+    if check["kind"] == "min_pulse_width":
+        kind = "min_pulse_width"
+        lines = [f'                {check["pin_edge"]}_constraint ("pulse_width_{len(slews)}") {{',
+                 f'                    index_1("{row_text(slews)}");',
+                 f'                    values("{row_text(check["values"])}");',
+                 "                }"]
+    else:
+        kind = f"{check['kind']}_{'rising' if check['related_edge'] == 'rise' else 'falling'}"
+        lines = table_group(f"{check['pin_edge']}_constraint",
+                            f"constraint_{len(slews)}_{len(slews)}", slews, slews,
+                            check["values"], 16)
+    return ["            timing () {",
+            f'                related_pin : "{check["related"]}";',
+            f'                timing_type : "{kind}";',
+            *lines,
+            "            }"]
 
 
 def cell_lines(result, spec, area):
@@ -80,7 +139,7 @@ def cell_lines(result, spec, area):
     slews, loads = result["slews_ns"], result["loads_pf"]
     size = f"{len(slews)}_{len(loads)}"
     output = spec["output"]
-    check_complete(result)
+    check_complete(result, spec)
     lines = [f'    cell ("{cell}") {{']
     for state in result["leakage"]:
         lines += ["        leakage_power () {",
@@ -107,8 +166,11 @@ def cell_lines(result, spec, area):
                   f"            fall_capacitance : {number(capacitance['fall'])};",
                   f"            max_transition : {number(MAX_TRANSITION_NS)};",
                   '            related_ground_pin : "VGND";',
-                  '            related_power_pin : "VPWR";',
-                  "        }"]
+                  '            related_power_pin : "VPWR";']
+        for check in result.get("constraints", []):
+            if check["pin"] == pin:
+                lines += constraint_lines(check)
+        lines.append("        }")
     lines += [f'        pin ("{output}") {{', '            direction : "output";']
     if "statetable" in spec:
         node = spec["statetable"]["node"]
@@ -132,13 +194,16 @@ def cell_lines(result, spec, area):
             lines += table_group(f"{arc['out_edge']}_power", f"power_outputs_{size}", slews, loads,
                                  arc["energy"], 16)
         lines.append("            }")
-    for (pin, when), arcs in groups.items():
+    timed = {}
+    for arc in result["arcs"]:
+        timed.setdefault((arc["pin"], arc["when"], timing_type(arc, spec)), []).append(arc)
+    for (pin, when, kind), arcs in timed.items():
         lines += ["            timing () {", f'                related_pin : "{pin}";']
         if when:
             lines += [f'                when : "{when}";',
                       f'                sdf_cond : "{sdf_condition(when)}";']
         lines += [f'                timing_sense : "{arcs[0]["sense"]}";',
-                  '                timing_type : "combinational";']
+                  f'                timing_type : "{kind}";']
         for arc in sorted(arcs, key=lambda a: a["out_edge"]):
             edge = arc["out_edge"]
             lines += table_group(f"cell_{edge}", f"del_1_{size}", slews, loads, arc["delay"], 16)
@@ -156,7 +221,7 @@ def cell_lines(result, spec, area):
     return lines
 
 
-def header(name, corner, vdd, temp, sizes):
+def header(name, corner, vdd, temp, sizes, check_sizes=()):
     lines = [
         f'library ("{name}") {{',
         "    /* Written by char/liberty.py from ngspice runs of char/char.py. Do not edit. */",
@@ -205,6 +270,18 @@ def header(name, corner, vdd, temp, sizes):
                       f'        index_1("{index_1}");',
                       f'        index_2("{index_2}");',
                       "    }"]
+    for count in sorted(check_sizes):
+        index = ", ".join(str(k + 1) for k in range(count))
+        lines += [f'    lu_table_template ("constraint_{count}_{count}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  '        variable_2 : "constrained_pin_transition";',
+                  f'        index_1("{index}");',
+                  f'        index_2("{index}");',
+                  "    }",
+                  f'    lu_table_template ("pulse_width_{count}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  f'        index_1("{index}");',
+                  "    }"]
     lines.append("")
     return lines
 
@@ -232,7 +309,9 @@ def write_liberty(name, corner, cells, results_dir, out, cells_file=None):
         raise CharError("no cells to write")
     try:
         sizes = {(len(r["slews_ns"]), len(r["loads_pf"])) for r in results}
-        lines = header(name, corner, results[0]["vdd"], results[0]["temp"], sizes)
+        check_sizes = {len(check["slews_ns"]) for r in results
+                       for check in r.get("constraints", [])}
+        lines = header(name, corner, results[0]["vdd"], results[0]["temp"], sizes, check_sizes)
     except (KeyError, TypeError) as error:
         raise CharError(f"result lacks a field: {error!r}") from error
     for result in results:

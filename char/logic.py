@@ -207,6 +207,56 @@ class CellLogic:
             raise LogicError(f"no input sequence reaches {target} with state {state}")
         return best
 
+    def clear_level(self, pin):
+        """The level of pin that sets the node, and with it the output, to 0 whatever the rest."""
+        if not self.has_state or pin not in self.inputs:
+            raise LogicError(f"clear pin {pin} is not an input of a cell with a state")
+        for level in (0, 1):
+            cleared = [vector for vector in self.vectors() if vector[pin] == level]
+            if all(self.settle(vector, state) == (0, 0) for vector in cleared for state in (0, 1)):
+                return level
+        raise LogicError(f"{pin} does not clear the state at either level")
+
+    def races(self, pin):
+        """Edges of the other inputs whose order against the release of the clear pin decides
+        the state. Each race starts cleared, with the related pin before its edge."""
+        active = self.clear_level(pin)
+        found = []
+        for related in self.inputs:
+            if related == pin:
+                continue
+            for related_edge in ("rise", "fall"):
+                for start in self.vectors():
+                    if start[pin] != active or start[related] != (related_edge == "fall"):
+                        continue
+                    outputs = []
+                    for order in ((pin, related), (related, pin)):
+                        vector, state = dict(start), 0
+                        for moved in order:
+                            vector[moved] = 1 - vector[moved]
+                            state, output = self.settle(vector, state)
+                        outputs.append(output)
+                    if outputs[0] != outputs[1]:
+                        found.append({"related": related, "related_edge": related_edge,
+                                      "start": start, "released_first": outputs[0],
+                                      "related_first": outputs[1]})
+        return found
+
+    def pulse_sides(self, pin):
+        """(vector, state) pairs, the clear pin released, whose state a pulse of the clear pin
+        changes."""
+        active = self.clear_level(pin)
+        sides = []
+        for vector in self.vectors():
+            if vector[pin] == active:
+                continue
+            for state in self.stable_states(vector):
+                pulsed, _ = self.settle(dict(vector, **{pin: active}), state)
+                after, _ = self.settle(vector, pulsed)
+                if after != state:
+                    sides.append((vector, state))
+        return sides
+
 
 def when_text(values, order):
     return "&".join(name if values[name] else f"!{name}" for name in order)

@@ -39,18 +39,27 @@ def point_value(group, kind):
 
 
 def specify_lines(output):
-    lines = []
+    # A clear and the plain arc of its release can share a pin and a condition; they give
+    # one path.
+    paths = {}
     for timing in output.find("timing"):
         pin = timing.attributes["related_pin"]
         rise = point_value(timing, "cell_rise")
         fall = point_value(timing, "cell_fall")
         if rise is None and fall is None:
             raise libertyread.LibertyError(f"timing from {pin} has no delay table")
+        delays = paths.setdefault((pin, timing.attributes.get("when")), {})
+        for edge, value in (("rise", rise), ("fall", fall)):
+            if value is not None:
+                if edge in delays:
+                    raise libertyread.LibertyError(f"two {edge} delays from {pin}")
+                delays[edge] = value
+    lines = []
+    for (pin, condition), delays in paths.items():
         # an arc that only rises (or only falls) under its condition repeats that delay
-        rise = fall if rise is None else rise
-        fall = rise if fall is None else fall
+        rise = delays.get("rise", delays.get("fall"))
+        fall = delays.get("fall", delays.get("rise"))
         path = f"({pin} => {output.name})"
-        condition = timing.attributes.get("when")
         prefix = f"if ({expression_verilog(condition)}) " if condition else ""
         lines.append(f"        {prefix}{path} = ({rise:.7f}, {fall:.7f});")
     return lines

@@ -113,8 +113,11 @@ rises repeats its rise delay in the fall slot.
 Results
 -------
 
-The table gives the tt and ss figures at that Verilog point, from ``make lib`` on commit
-25e8b86 (the committed Liberty).
+The table gives the tt and ss figures at that Verilog point, read from the committed
+Liberty. The ovt_celem2 rows come from ``make lib`` on commit 25e8b86 and did not change
+when ovt_celem2ib_r was added, and the ovt_celem2ib_r rows from ``make lib`` in the change
+that added it. For ovt_celem2ib_r the second capacitance is that of B_N, and the delays
+are the slowest ``when`` group of each edge.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +126,7 @@ The table gives the tt and ss figures at that Verilog point, from ``make lib`` o
      - A to Y rise, ns
      - A to Y fall, ns
      - transition rise / fall, ns
-     - capacitance A / B, fF
+     - capacitance A / B or B_N, fF
      - leakage, pW
    * - ovt_celem2_ref, tt
      - 0.404
@@ -149,10 +152,39 @@ The table gives the tt and ss figures at that Verilog point, from ``make lib`` o
      - 0.758 / 0.506
      - 20.9 / 21.3
      - 29 to 43
+   * - ovt_celem2ib_r_ref, tt
+     - 0.545
+     - 0.634
+     - 0.198 / 0.144
+     - 15.7 / 7.7
+     - 10600 to 42270
+   * - ovt_celem2ib_r_ref, ss
+     - 0.647
+     - 0.788
+     - 0.238 / 0.167
+     - 15.1 / 7.4
+     - 670 to 2520
+   * - ovt_celem2ib_r_lowvar, tt
+     - 2.131
+     - 3.860
+     - 0.779 / 0.486
+     - 21.2 / 13.4
+     - 39 to 92
+   * - ovt_celem2ib_r_lowvar, ss
+     - 2.465
+     - 4.493
+     - 0.898 / 0.547
+     - 21.0 / 13.2
+     - 37 to 87
 
 ovt_celem2_lowvar falls about 2.3 times slower than it rises. The fall waits for the inner
 node to rise through two L = 1.0 um hvt pfets in series. The B to Y fall is 0.4 to 0.6 ns
 faster than A to Y.
+
+The foot device of ovt_celem2ib_r is a third device in the pull-down stack of the inner
+node, so its A to Y rise is slower than that of ovt_celem2 (0.545 against 0.404 ns for ref
+at tt). Its B_N to Y delays are longer again (0.760 ns rise, 0.742 ns fall), because B_N
+goes through the inverter first, and B_N loads only that inverter (7.7 fF).
 
 A fast falling A couples into the held output of ovt_celem2_lowvar. At slew 0.01 ns and
 0.5 fF, ss, Y dips from 1.80 V to 1.44 V within 20 ps of the edge and recovers before the
@@ -160,6 +192,112 @@ real fall about 4 ns later (seen in an ngspice run of that point at a 2 ps step)
 dip crosses the 80 % slew threshold, so the first characterisation timed the transition
 from it and wrote 3.7 ns at tt where the real edge takes 0.4 ns. Signoff's arcs check did
 not try that point. The transition is now timed from the last crossing.
+
+Reset pin
+---------
+
+ovt_celem2ib_r has an active-low clear. While RESET_B is low, Y is 0 whatever A and B_N
+do, and when RESET_B is released with A = 1 and B_N = 0 the C-element fires at once and
+Y rises. The cell table names the pin with ``clear = "RESET_B"``, and the first row of the
+statetable (``- - L : - : L``) is the clear. The driver checks that this level of the pin
+forces the state to 0 in every vector.
+
+RESET_B gets arcs like the other inputs, split by ``when`` on A and B_N. The falls of Y are
+``timing_type : clear`` groups, positive unate, with only fall tables. The rise of Y on
+release under ``A&!B_N`` is a separate ``combinational`` group, because OpenSTA builds a
+clear group from its fall tables alone. Note that OpenSTA leaves clear arcs out of its
+paths unless ``sta_preset_clear_arcs_enabled`` is set, as for the kit's flip-flops.
+
+The driver also finds, from the statetable, every edge of another input whose order
+against the release decides the state. For this cell these are A falling and B_N rising,
+both from A = 1 and B_N = 0 in reset. Each gets a recovery (the release comes first and
+the other edge must wait) and a removal (the other edge comes first and the release must
+wait). A low pulse on RESET_B clears a held 1 (A = B_N = 0 or A = B_N = 1), so the pin
+also gets a minimum pulse width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group on pin RESET_B
+     - related pin
+     - table
+   * - ``recovery_falling``, ``removal_falling``
+     - A
+     - ``rise_constraint``, A slew by RESET_B slew
+   * - ``recovery_rising``, ``removal_rising``
+     - B_N
+     - ``rise_constraint``, B_N slew by RESET_B slew
+   * - ``min_pulse_width``
+     - RESET_B
+     - ``fall_constraint``, RESET_B slew
+
+The two edges are placed by their 50 % points, and the constraint is the least gap between
+those points at which the cell still stores the value of the intended order. That means
+that Y ends within 10 % of its rail and first crosses 50 % at most 10 % later than with the
+edges far apart. Where Y must stand, as for the removal, it may stray at most 10 % of the
+swing further than with the edges far apart. The far gap starts at 1 ns plus both ramps and
+is doubled until Y has settled before the second edge, and the search bisects between
+minus and plus that gap to 0.5 ps. A pulse width is never given as shorter than one full
+ramp of its slew (2.5 ns at 1.5 ns). The tables use the first, middle and last slews of
+the delay grid (0.01, 0.122 and 1.5 ns) at the smallest load, 0.5 fF, and where several
+side states race, the greatest value is kept.
+
+We take the first crossing of 50 % because a fast related edge that comes while Y is near
+50 % couples Y back across, although the cell stores. In runs on the schematic netlist of
+ovt_celem2ib_r_lowvar at tt, an A fall at 0.01 ns that came 2.0 ns after the release moved
+the last crossing 0.17 ns later. Timed from the last crossing, the first characterisation
+gave a recovery of 2.10 ns, where the cell stores from 1.23 ns. At 1.5 ns, 30 % short of
+2.10 ns, the cell still stored with its first crossing 0.16 ns early, so signoff's check
+would have failed that value.
+
+signoff's arcs check tries each constraint at one point: the cell must store at the value
+plus 5 % and be disturbed 30 % short of it. ``tests/test_char_reset.py`` compares the
+recovery against A, the removal against B_N and the pulse width at 0.01 ns with a plain
+ngspice deck of its own, 15 % either side of each value. On the schematic netlist of
+ovt_celem2ib_r_ref at tt these were 324 ps, -228 ps and 259 ps, and the deck agreed.
+
+The Verilog UDP takes RESET_B as a third input, with the row ``? ? 0 : ? : 0``. The
+``specify`` block has a path from RESET_B for each ``when``, and the clear and release
+groups under ``A&!B_N`` make one path with both delays. It has no timing checks.
+
+The table gives the figures of the committed Liberty, from ``make lib`` in the change that
+added the cell. Delays
+are at the Verilog point (0.0531 ns, 3.57 fF), and the fall is the slowest of the three
+``when`` groups. The constraints are at 0.01 ns on both pins. A negative removal means
+that RESET_B may rise that long before the other edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - RESET_B to Y fall / rise, ns
+     - recovery against A / B_N, ns
+     - removal against A / B_N, ns
+     - pulse width, ns
+   * - ovt_celem2ib_r_ref, tt
+     - 0.492 / 0.620
+     - 0.429 / 0.340
+     - -0.368 / -0.295
+     - 0.314
+   * - ovt_celem2ib_r_ref, ss
+     - 0.616 / 0.742
+     - 0.511 / 0.406
+     - -0.444 / -0.354
+     - 0.400
+   * - ovt_celem2ib_r_lowvar, tt
+     - 3.010 / 2.515
+     - 1.540 / 1.325
+     - -1.389 / -1.161
+     - 2.130
+   * - ovt_celem2ib_r_lowvar, ss
+     - 3.517 / 2.906
+     - 1.772 / 1.535
+     - -1.596 / -1.339
+     - 2.502
+
+In those runs each sizing took 11 to 12 minutes a corner on one thread, against about 3 for
+ovt_celem2. It has eight arcs where ovt_celem2 has four, and the constraints add about 3
+minutes.
 
 Check on kit cells
 ------------------

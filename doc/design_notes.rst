@@ -4,8 +4,9 @@ ovtempo design notes
 ovtempo cells are drawn by Magic Tcl scripts on one row template, so that every cell can
 sit beside any sky130_fd_sc_hd cell, flipped or not, in a row of the kit's own taps. The
 scripts are in ``layout/``: ``rules.tcl`` holds every number of the template and the
-drawing rules once, ``paint.tcl`` the shared procedures (rails, wells, implant bands, pins)
-and one script for each topology paints and labels both sizings.
+drawing rules once, ``paint.tcl`` the shared procedures (rails, wells, implant bands, pins, gate
+columns and their diffusion contacts) and one script for each topology paints and labels
+both sizings.
 
 Template
 --------
@@ -198,3 +199,108 @@ kit has no C-element; its usual stand-in, sky130_fd_sc_hd__maj3_1 with Y fed bac
 input, is 8 sites (10.01 um2), so ref is 2.9 times its area. Delay, energy and leakage of
 both sizings are in ``doc/characterisation.rst``. A comparison with that kit stand-in has
 not been simulated yet.
+
+ovt_celem2ib_r
+--------------
+
+``Y = C(A, !B_N)``, and ``Y = 0`` while ``RESET_B = 0``. This is the stage of the
+self-timed ring: A is the request from the previous stage and B_N the next stage's output,
+taken inverted, so a pipeline needs no inverters between the stages. The core is the
+ovt_celem2 circuit, with B made from B_N by an inverter in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - A
+     - input
+     - C-element input
+   * - B_N
+     - input
+     - C-element input, inverted
+   * - RESET_B
+     - input
+     - active-low reset, Y = 0 while low
+   * - Y
+     - output
+     - ``C(A, !B_N)``
+   * - VPWR, VGND, VPB, VNB
+     - power
+     - as ovt_celem2
+
+Reset acts on the inner node. Both pull-down branches of ``Y_N`` (the main stack and the
+keeper) return to VGND through one foot nfet gated by RESET_B, and a pfet gated by RESET_B
+pulls ``Y_N`` to VPWR. While RESET_B is low the foot is off, so nothing can pull ``Y_N``
+down, and the pfet charges it whatever state it powered up in. Once ``Y_N`` is high, Y is
+low and the pfet keeper agrees with the reset. After release the cell behaves as a C-element
+from the state Y = 0, so Y rises at once if A = 1 and B_N = 0 during reset. The price is a
+third device in the pull-down stack, which slows the rise of Y.
+
+``tests/test_reset.py`` runs both extracted cells at tt and ss, 85 C, from every input pair
+with ``Y_N`` started at 0 and at VPWR (``.ic``) and RESET_B low for 6 ns. In all 32 runs Y
+stays under a tenth of the rail during reset and reaches the C-element's value after
+release. The same test drops the reset pfet from a copy of the schematic and must see Y
+held high during reset.
+
+The swapped-inputs fault (``tests/faults/swapped_inputs.patch``) exchanges A and B_N of
+ovt_celem2ib_r_ref in the layout and the schematic alike, so LVS still passes. signoff's
+faults check replays it and its logic check catches it: the patched cell stays at 0 where
+the model says 1 after A rises with B_N = 0 (``signoff run signoff/ovtempo.toml``).
+
+Layout
+~~~~~~
+
+The foot net takes the place of VGND in the core's pull-down regions, and no diffusion
+region can be both VGND and foot, so the cell has three diffusion strips with a 0.27 um
+gap between them. The left strip is the B_N inverter, the middle one the ovt_celem2 core
+(B A A B B A A Y Y B) and the right one the output inverter (Y_N Y_N) and the reset pair
+(RESET_B RESET_B), whose nfet regions are VGND, foot, VGND and whose pfet regions are
+VPWR, ``Y_N``, VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - routed by
+   * - B
+     - li1 on the low track from the inverter's wall to the first B column's poly contact
+   * - A
+     - li1 on the low track between its two poly contacts, as in ovt_celem2
+   * - foot
+     - met1 at the n-contact height (y = 0.76) over the core's five foot regions and the
+       reset nfet's middle region
+   * - Y_N
+     - li1 on the upper track from the first wall to the output inverter's poly contact,
+       and met1 at the p-contact height (y = 1.95) from the second wall to the reset pfet
+   * - Y
+     - met1 on the low track from its poly contact to the output wall
+
+Pins are B_N (y = 1.19, left of its contact), A (y = 1.19, between the A contacts),
+RESET_B (y = 1.19, at the reset pair's contact) and Y (y = 1.53, right of the output
+wall). ``Y_N`` is labelled as in ovt_celem2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - nfet, pfet
+     - L inverter and core main stacks, feedback, output and reset (um)
+     - width
+     - area (um2)
+   * - ovt_celem2ib_r_ref
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.5, 0.5, 0.5
+     - 32 sites
+     - 40.04
+   * - ovt_celem2ib_r_lowvar
+     - nfet_01v8, pfet_01v8_hvt
+     - 1.0, 0.5, 1.0
+     - 43 sites
+     - 53.80
+
+The lowvar lengths follow ovt_celem2_lowvar. The foot is in series with the main stack,
+so it gets the main stack's length, and the reset pfet shares its gate column. Areas are
+signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml --only
+routed,drc,lvs,abutment,lef,pex``.

@@ -10,9 +10,10 @@ plan was made later by reading alone, with nothing simulated. Its two cases are 
 and 11, from the issue "Cases from a second review of the plan". Both concern parts not
 built yet, so neither has been simulated here.
 
-The last column names the check that shows each fix holds. So far only the two ovt_celem2
-cells, their Liberty and Verilog, the first routed macro and the CDL lint exist, so most
-rows say "not built yet" with the planned check in parentheses. Finding 12 came from the
+The last column names the check that shows each fix holds. So far only ovt_celem2 and
+ovt_celem2ib_r in both sizings, their Liberty and Verilog, the hold bench, the first routed
+macro (Muller pipelines of both cells) and the CDL lint exist, so most rows say "not built
+yet" with the planned check in parentheses. Finding 12 came from the
 first routed macro.
 
 Findings
@@ -159,7 +160,15 @@ Other results
 
 The hold pulse was worked through again and stands. A charge of 25 fC moves a floating
 inner node of 10 to 15 fF by 1.7 to 2.5 V, while a W = 1.0 um, L = 0.5 um lvt keeper sags
-by only about 12 to 90 mV against 5 uA at ss.
+by only about 12 to 90 mV against 5 uA at ss. The hold bench now runs it (Hold bench,
+sections Results and The printed listing). The outputs of both ovt_celem2 sizings move by less than
+0.1 % of the rail at tt and ss. The printed listing flips in two of its four cases, which
+the test ``tests/test_hold.py::test_printed_listing_flips_and_ours_hold`` requires, and the
+open-feedback fault (``tests/faults/open_feedback.patch``) fails ``celem2_ref_hold`` with
+0.1008 at tt and 0.0686 at ss. In the printed listing's third floating case (Y = 0,
+A = 0, B = 1) the charge is shared with the nodes that its on devices join to the inner
+node, which sags only to about 0.9 V, so the output still reads 0.909 of the rail. That
+case is listed as a miss in ``signoff/pending``.
 
 One change was made while the plan was fixed. The macro is placed and routed by an
 OpenROAD Tcl flow on the structural netlist, with no synthesis and no repair step, so

@@ -184,20 +184,28 @@ def truth(condition, inputs):
 def point_delays(cell):
     inputs = [pin.name for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
     output = next(pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output")
-    delays = {}
+    # a clear and the plain arc of its release share a key, and so one specify path
+    values = {}
     for timing in output.find("timing"):
-        values = {}
+        key = (timing.attributes["related_pin"], truth(timing.attributes.get("when"), inputs))
         for kind in ("cell_rise", "cell_fall"):
             for table in timing.find(kind):
-                values[kind] = libertyread.table(table)[2][POINT[0]][POINT[1]]
-        rise = values.get("cell_rise", values.get("cell_fall"))
-        fall = values.get("cell_fall", values.get("cell_rise"))
-        key = (timing.attributes["related_pin"], truth(timing.attributes.get("when"), inputs))
-        delays[key] = (rise, fall)
+                assert kind not in values.setdefault(key, {}), (key, kind)
+                values[key][kind] = libertyread.table(table)[2][POINT[0]][POINT[1]]
+    delays = {key: (found.get("cell_rise", found.get("cell_fall")),
+                    found.get("cell_fall", found.get("cell_rise")))
+              for key, found in values.items()}
     return inputs, delays
 
 
-@pytest.mark.parametrize("cell_name", ["ovt_celem2_ref", "ovt_celem2_lowvar"])
+def committed_cells():
+    """Our cells in the committed tt Liberty, or the first two when it is missing."""
+    if not TT_LIBERTY.is_file():
+        return ["ovt_celem2_ref", "ovt_celem2_lowvar"]
+    return re.findall(r'^\s*cell \("(ovt_\w+)"\)', TT_LIBERTY.read_text(), re.M)
+
+
+@pytest.mark.parametrize("cell_name", committed_cells())
 def test_specify_delays_match_liberty_point(cell_name):
     model = ROOT / "verilog" / f"{cell_name}.v"
     assert TT_LIBERTY.is_file(), f"{TT_LIBERTY} is not committed"

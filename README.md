@@ -11,7 +11,8 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 |---|---|
 | `make` | builds every view from source under `build/` (layouts, GDS, LEF, extracted netlists, Liberty and Verilog), the ring macro and the Liberty of the kit-cell check |
 | `make test` | builds as `make` does, runs pytest, then `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`; it fails if either fails |
-| `make lib` | characterises both cells at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
+| `make lib` | characterises every cell at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
+| `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements, outside signoff |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
 
 `make lef` copies freshly written LEF into `lef/` for committing, and `make lib` does the
@@ -40,8 +41,8 @@ signoff also calls Yosys and OpenSTA to read the Liberty.
 
 ## Using the Liberty and Verilog
 
-`lib/ovtempo__tt_085C_1v80.lib` and `lib/ovtempo__ss_085C_1v80.lib` hold both cells. The
-C-elements are `statetable` cells, which Yosys reads only as black boxes, so read them
+`lib/ovtempo__tt_085C_1v80.lib` and `lib/ovtempo__ss_085C_1v80.lib` hold every cell
+(ovt_celem2 and ovt_celem2ib_r, each in the ref and lowvar sizings). The C-elements are `statetable` cells, which Yosys reads only as black boxes, so read them
 with `read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib` Yosys refuses the
 file. OpenSTA reads it as it is. `verilog/<cell>.v` models each cell with a state-holding
 UDP and a `specify` block whose delays are the tt tables at input slew 0.0531 ns and load
