@@ -48,7 +48,6 @@ proc build_celem2 {name spec} {
     global rule y celem2
     array set s $spec
     set half [expr {$rule(contact) / 2.0}]
-    set cut_region [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
     set edges [start_cell $name $spec $celem2(strips)]
     set left [dict get $edges left]
     set right [dict get $edges right]
@@ -57,11 +56,10 @@ proc build_celem2 {name spec} {
 
     # poly contacts on the low track: B on column 0, A on 2 and 5, Y on 8, Y_N on 10.
     # A and Y sit 0.195 inside their column to keep li1 space from the Y_N wall beside.
-    set inset [expr {$rule(li_space) + $rule(li_encl_dir) - ($cut_region - $rule(li_w)) / 2.0}]
     set pcx(B) [expr {([lindex $left 0] + [lindex $right 0]) / 2.0}]
-    set pcx(A1) [expr {[lindex $left 2] + $inset + $half}]
+    set pcx(A1) [inset_contact_x [lindex $left 2]]
     set pcx(A2) [expr {([lindex $left 5] + [lindex $right 5]) / 2.0}]
-    set pcx(Y) [expr {[lindex $left 8] + $inset + $half}]
+    set pcx(Y) [inset_contact_x [lindex $left 8]]
     set pcx(YN) [expr {[lindex $left 10] + $rule(poly_encl) + $half}]
     foreach key {B A1 A2 Y YN} {
         cut pc $pcx($key) $y(low)

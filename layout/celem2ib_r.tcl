@@ -65,7 +65,6 @@ proc build_celem2ib_r {name spec} {
     global rule y celem2ib_r
     array set s $spec
     set half [expr {$rule(contact) / 2.0}]
-    set cut_region [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
     set edges [start_cell $name $spec $celem2ib_r(strips)]
     set left [dict get $edges left]
     set right [dict get $edges right]
@@ -74,12 +73,11 @@ proc build_celem2ib_r {name spec} {
 
     # columns: B_N 0-1, core 2-11 (B on 2, A on 3-4 and 7-8, Y on 9-10), Y_N 12-13,
     # RESET_B 14-15. Regions: B wall 1, Y_N walls 5 and 11, Y wall 15, reset pair 17.
-    set inset [expr {$rule(li_space) + $rule(li_encl_dir) - ($cut_region - $rule(li_w)) / 2.0}]
     set pcx(BN) [expr {([lindex $left 0] + [lindex $right 0]) / 2.0}]
     set pcx(B) [expr {([lindex $left 2] + [lindex $right 2]) / 2.0}]
-    set pcx(A1) [expr {[lindex $left 4] + $inset + $half}]
+    set pcx(A1) [inset_contact_x [lindex $left 4]]
     set pcx(A2) [expr {([lindex $left 7] + [lindex $right 7]) / 2.0}]
-    set pcx(Y) [expr {[lindex $left 10] + $inset + $half}]
+    set pcx(Y) [inset_contact_x [lindex $left 10]]
     set pcx(YN) [expr {[lindex $left 12] + $rule(poly_encl) + $half}]
     set pcx(R) [lindex $centre 17]
     poly_contact $pcx(BN) y

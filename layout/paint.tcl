@@ -315,6 +315,16 @@ proc poly_contact {x along} {
     li_pad $x $y(low) $along
 }
 
+# x of a poly contact on a column whose left edge is at left, set in from that edge so
+# that its li1 keeps its space from a wall in the region before the column
+proc inset_contact_x {left} {
+    global rule
+    set half [expr {$rule(contact) / 2.0}]
+    set cut_region [expr {$rule(contact) + 2 * $rule(contact_to_gate)}]
+    set inset [expr {$rule(li_space) + $rule(li_encl_dir) - ($cut_region - $rule(li_w)) / 2.0}]
+    return [expr {$left + $inset + $half}]
+}
+
 # li1 along a channel track from x1 to x2
 proc track_li {x1 x2 ytrack} {
     global rule
