@@ -245,7 +245,9 @@ release. The same test drops the reset pfet from a copy of the schematic and mus
 held high during reset.
 
 The swapped-inputs fault (``tests/faults/swapped_inputs.patch``) exchanges A and B_N of
-ovt_celem2ib_r_ref in the layout and the schematic alike, so LVS still passes. signoff's
+ovt_celem2ib_r_ref in the layout and the schematic alike, so DRC and LVS still pass
+(``signoff run signoff/ovtempo.toml --only drc,lvs`` on a patched copy after ``make
+views``). signoff's
 faults check replays it and its logic check catches it: the patched cell stays at 0 where
 the model says 1 after A rises with B_N = 0 (``signoff run signoff/ovtempo.toml``).
 

@@ -42,8 +42,9 @@ signoff also calls Yosys and OpenSTA to read the Liberty.
 ## Using the Liberty and Verilog
 
 `lib/ovtempo__tt_085C_1v80.lib` and `lib/ovtempo__ss_085C_1v80.lib` hold every cell
-(ovt_celem2 and ovt_celem2ib_r, each in the ref and lowvar sizings). The C-elements are `statetable` cells, which Yosys reads only as black boxes, so read them
-with `read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib` Yosys refuses the
+(ovt_celem2 and ovt_celem2ib_r, each in the ref and lowvar sizings). The C-elements are
+`statetable` cells, which Yosys reads only as black boxes, so read them with
+`read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib` Yosys refuses the
 file. OpenSTA reads it as it is. `verilog/<cell>.v` models each cell with a state-holding
 UDP and a `specify` block whose delays are the tt tables at input slew 0.0531 ns and load
 3.57 fF. How the tables are made is described in `doc/characterisation.rst`.
