@@ -1,4 +1,4 @@
-// Muller pipelines of ovt_celem2 and ovt_celem2ib_r, one of each for each sizing, for the ring macro
+// Muller pipelines, STRs of ovt_celem2ib_r, a kit ring and two kit chains, for the ring macro
 
 module ovtempo_rings (
     VPWR,
@@ -20,7 +20,17 @@ module ovtempo_rings (
     rpipe_lowvar_ack_in,
     rpipe_lowvar_reset_b,
     rpipe_lowvar_req_out,
-    rpipe_lowvar_ack_out
+    rpipe_lowvar_ack_out,
+    str_ref_reset_b,
+    str_ref_out,
+    str_lowvar_reset_b,
+    str_lowvar_out,
+    kit_ring_en,
+    kit_ring_out,
+    kit_dlygate_in,
+    kit_dlygate_out,
+    kit_chain_in,
+    kit_chain_out
 );
 
   inout VPWR;
@@ -47,6 +57,21 @@ module ovtempo_rings (
   input  rpipe_lowvar_reset_b;
   output rpipe_lowvar_req_out;
   output rpipe_lowvar_ack_out;
+
+  input  str_ref_reset_b;
+  output str_ref_out;
+
+  input  str_lowvar_reset_b;
+  output str_lowvar_out;
+
+  input  kit_ring_en;
+  output kit_ring_out;
+
+  input  kit_dlygate_in;
+  output kit_dlygate_out;
+
+  input  kit_chain_in;
+  output kit_chain_out;
   // ref pipeline
   wire pipe_ref_y0;
   wire pipe_ref_y1;
@@ -385,6 +410,475 @@ module ovtempo_rings (
   sky130_fd_sc_hd__buf_1 rpipe_lowvar_ackbuf (
     .A(rpipe_lowvar_y0),
     .X(rpipe_lowvar_ack_out),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // ref STR, six stages, inverted junctions after stages 0, 2 and 4
+  wire str_ref_y0;
+  wire str_ref_y1;
+  wire str_ref_y2;
+  wire str_ref_y3;
+  wire str_ref_y4;
+  wire str_ref_y5;
+  wire str_ref_a1;
+  wire str_ref_bn0;
+  wire str_ref_a3;
+  wire str_ref_bn2;
+  wire str_ref_a5;
+  wire str_ref_bn4;
+  wire str_ref_outn;
+
+  ovt_celem2ib_r_ref str_ref_stage0 (
+    .A(str_ref_y5),
+    .B_N(str_ref_bn0),
+    .RESET_B(str_ref_reset_b),
+    .Y(str_ref_y0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_ref_fwdinv0 (
+    .A(str_ref_y0),
+    .Y(str_ref_a1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_ref_revinv0 (
+    .A(str_ref_y1),
+    .Y(str_ref_bn0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_ref str_ref_stage1 (
+    .A(str_ref_a1),
+    .B_N(str_ref_y2),
+    .RESET_B(str_ref_reset_b),
+    .Y(str_ref_y1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_ref str_ref_stage2 (
+    .A(str_ref_y1),
+    .B_N(str_ref_bn2),
+    .RESET_B(str_ref_reset_b),
+    .Y(str_ref_y2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_ref_fwdinv2 (
+    .A(str_ref_y2),
+    .Y(str_ref_a3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_ref_revinv2 (
+    .A(str_ref_y3),
+    .Y(str_ref_bn2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_ref str_ref_stage3 (
+    .A(str_ref_a3),
+    .B_N(str_ref_y4),
+    .RESET_B(str_ref_reset_b),
+    .Y(str_ref_y3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_ref str_ref_stage4 (
+    .A(str_ref_y3),
+    .B_N(str_ref_bn4),
+    .RESET_B(str_ref_reset_b),
+    .Y(str_ref_y4),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_ref_fwdinv4 (
+    .A(str_ref_y4),
+    .Y(str_ref_a5),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_ref_revinv4 (
+    .A(str_ref_y5),
+    .Y(str_ref_bn4),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_ref str_ref_stage5 (
+    .A(str_ref_a5),
+    .B_N(str_ref_y0),
+    .RESET_B(str_ref_reset_b),
+    .Y(str_ref_y5),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_2 str_ref_outinv (
+    .A(str_ref_y0),
+    .Y(str_ref_outn),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_2 str_ref_outbuf (
+    .A(str_ref_outn),
+    .X(str_ref_out),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // lowvar STR, six stages, inverted junctions after stages 0, 2 and 4
+  wire str_lowvar_y0;
+  wire str_lowvar_y1;
+  wire str_lowvar_y2;
+  wire str_lowvar_y3;
+  wire str_lowvar_y4;
+  wire str_lowvar_y5;
+  wire str_lowvar_a1;
+  wire str_lowvar_bn0;
+  wire str_lowvar_a3;
+  wire str_lowvar_bn2;
+  wire str_lowvar_a5;
+  wire str_lowvar_bn4;
+  wire str_lowvar_outn;
+
+  ovt_celem2ib_r_lowvar str_lowvar_stage0 (
+    .A(str_lowvar_y5),
+    .B_N(str_lowvar_bn0),
+    .RESET_B(str_lowvar_reset_b),
+    .Y(str_lowvar_y0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_lowvar_fwdinv0 (
+    .A(str_lowvar_y0),
+    .Y(str_lowvar_a1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_lowvar_revinv0 (
+    .A(str_lowvar_y1),
+    .Y(str_lowvar_bn0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_lowvar str_lowvar_stage1 (
+    .A(str_lowvar_a1),
+    .B_N(str_lowvar_y2),
+    .RESET_B(str_lowvar_reset_b),
+    .Y(str_lowvar_y1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_lowvar str_lowvar_stage2 (
+    .A(str_lowvar_y1),
+    .B_N(str_lowvar_bn2),
+    .RESET_B(str_lowvar_reset_b),
+    .Y(str_lowvar_y2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_lowvar_fwdinv2 (
+    .A(str_lowvar_y2),
+    .Y(str_lowvar_a3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_lowvar_revinv2 (
+    .A(str_lowvar_y3),
+    .Y(str_lowvar_bn2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_lowvar str_lowvar_stage3 (
+    .A(str_lowvar_a3),
+    .B_N(str_lowvar_y4),
+    .RESET_B(str_lowvar_reset_b),
+    .Y(str_lowvar_y3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_lowvar str_lowvar_stage4 (
+    .A(str_lowvar_y3),
+    .B_N(str_lowvar_bn4),
+    .RESET_B(str_lowvar_reset_b),
+    .Y(str_lowvar_y4),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_lowvar_fwdinv4 (
+    .A(str_lowvar_y4),
+    .Y(str_lowvar_a5),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 str_lowvar_revinv4 (
+    .A(str_lowvar_y5),
+    .Y(str_lowvar_bn4),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_celem2ib_r_lowvar str_lowvar_stage5 (
+    .A(str_lowvar_a5),
+    .B_N(str_lowvar_y0),
+    .RESET_B(str_lowvar_reset_b),
+    .Y(str_lowvar_y5),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_2 str_lowvar_outinv (
+    .A(str_lowvar_y0),
+    .Y(str_lowvar_outn),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_2 str_lowvar_outbuf (
+    .A(str_lowvar_outn),
+    .X(str_lowvar_out),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // kit ring, nand2 and six inverters
+  wire kit_ring_n0;
+  wire kit_ring_n1;
+  wire kit_ring_n2;
+  wire kit_ring_n3;
+  wire kit_ring_n4;
+  wire kit_ring_n5;
+  wire kit_ring_n6;
+  wire kit_ring_outn;
+
+  sky130_fd_sc_hd__nand2_1 kit_ring_nand (
+    .A(kit_ring_en),
+    .B(kit_ring_n6),
+    .Y(kit_ring_n0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_ring_inv1 (
+    .A(kit_ring_n0),
+    .Y(kit_ring_n1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_ring_inv2 (
+    .A(kit_ring_n1),
+    .Y(kit_ring_n2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_ring_inv3 (
+    .A(kit_ring_n2),
+    .Y(kit_ring_n3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_ring_inv4 (
+    .A(kit_ring_n3),
+    .Y(kit_ring_n4),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_ring_inv5 (
+    .A(kit_ring_n4),
+    .Y(kit_ring_n5),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_ring_inv6 (
+    .A(kit_ring_n5),
+    .Y(kit_ring_n6),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_2 kit_ring_outinv (
+    .A(kit_ring_n6),
+    .Y(kit_ring_outn),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_2 kit_ring_outbuf (
+    .A(kit_ring_outn),
+    .X(kit_ring_out),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // kit delay gate
+  sky130_fd_sc_hd__dlygate4sd3_1 kit_dlygate_cell (
+    .A(kit_dlygate_in),
+    .X(kit_dlygate_out),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // kit inverter chain
+  wire kit_chain_n0;
+  wire kit_chain_n1;
+  wire kit_chain_n2;
+  wire kit_chain_n3;
+  wire kit_chain_n4;
+
+  sky130_fd_sc_hd__inv_1 kit_chain_inv0 (
+    .A(kit_chain_in),
+    .Y(kit_chain_n0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_chain_inv1 (
+    .A(kit_chain_n0),
+    .Y(kit_chain_n1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_chain_inv2 (
+    .A(kit_chain_n1),
+    .Y(kit_chain_n2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_chain_inv3 (
+    .A(kit_chain_n2),
+    .Y(kit_chain_n3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_chain_inv4 (
+    .A(kit_chain_n3),
+    .Y(kit_chain_n4),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__inv_1 kit_chain_inv5 (
+    .A(kit_chain_n4),
+    .Y(kit_chain_out),
     .VPWR(VPWR),
     .VGND(VGND),
     .VPB(VPWR),
