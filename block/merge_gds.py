@@ -1,4 +1,4 @@
-"""Merge the routed ovtempo_rings DEF with the cell layouts into one GDS."""
+"""Merge the routed ovtempo_rings DEF and the cell layouts into one GDS, names kept."""
 
 import glob
 import os
@@ -10,6 +10,16 @@ import klayout.db as db
 DESIGN = "ovtempo_rings"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# Magic takes GDS property 61 of a cell reference as the instance name
+INSTANCE_PROPERTY = 61
+NET_PROPERTY = 1
+
+# routing layer to the datatype that Magic reads as a text label on it
+LABEL_LAYERS = {(67, 20): (67, 5), (68, 20): (68, 5), (69, 20): (69, 5), (70, 20): (70, 5)}
+
+# label points, nm
+GRID = 5
+
 
 def fail(message):
     print(f"merge_gds: {message}", file=sys.stderr)
@@ -20,16 +30,87 @@ def from_root(variable, default):
     return os.path.join(ROOT, os.environ.get(variable) or default)
 
 
-def placed_masters(def_path):
+def def_section(def_path, name, entry):
     with open(def_path) as handle:
         text = handle.read()
-    section = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
+    section = re.search(rf"^{name}\s+(\d+)\s*;(.*?)^END {name}", text, re.S | re.M)
     if not section:
-        fail(f"no COMPONENTS section in {def_path}")
-    entries = re.findall(r"^\s*-\s+(\S+)\s+(\S+)", section.group(2), re.M)
+        fail(f"no {name} section in {def_path}")
+    entries = re.findall(entry, section.group(2), re.S | re.M)
     if len(entries) != int(section.group(1)):
-        fail(f"{def_path} declares {section.group(1)} components, {len(entries)} were read")
+        fail(f"{def_path} declares {section.group(1)} {name.lower()}, {len(entries)} were read")
+    return entries
+
+
+def placed_masters(def_path):
+    entries = def_section(def_path, "COMPONENTS", r"^\s*-\s+(\S+)\s+(\S+)")
     return sorted({master for _, master in entries})
+
+
+def signal_nets(def_path):
+    special = {name for name, _ in def_section(def_path, "SPECIALNETS", r"^\s*-\s+(\S+)([^;]*);")}
+    nets = set()
+    for name, body in def_section(def_path, "NETS", r"^\s*-\s+(\S+)([^;]*);"):
+        if name not in special and not re.search(r"\+\s*USE\s+(POWER|GROUND)\b", body):
+            nets.add(name)
+    return nets
+
+
+def longest_segment(path):
+    best = None
+    points = list(path.each_point())
+    for start, end in zip(points, points[1:]):
+        length = start.distance(end)
+        if best is None or length > best[0]:
+            x = (start.x + end.x) // 2 // GRID * GRID
+            y = (start.y + end.y) // 2 // GRID * GRID
+            best = (length, db.Point(x, y))
+    return best
+
+
+def label_nets(layout, top, nets):
+    labelled = set()
+    for label in LABEL_LAYERS.values():
+        index = layout.find_layer(*label)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labelled.add(shape.text_string)
+
+    # longest wire segment of every net
+    chosen = {}
+    for (layer, datatype), label in LABEL_LAYERS.items():
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            name = shape.property(NET_PROPERTY)
+            if not shape.is_path() or name not in nets:
+                continue
+            found = longest_segment(shape.path)
+            if found is None or found[0] == 0:
+                continue
+            length, point = found
+            if not shape.polygon.inside(point):
+                fail(f"label point {point} of net {name} is off its wire {shape.path}")
+            if name not in chosen or length > chosen[name][0]:
+                chosen[name] = (length, point, label)
+
+    # Nets with a port keep the label of their pin and get no second one.
+    added = 0
+    for name in sorted(chosen):
+        if name in labelled:
+            continue
+        _, point, label = chosen[name]
+        top.shapes(layout.layer(*label)).insert(db.Text(name, db.Trans(point.to_v())))
+        added += 1
+    at_pins = len(set(chosen) & labelled)
+    print(f"merge_gds: labelled {added + at_pins} of {len(nets)} signal nets, "
+          f"{added} on a wire and {at_pins} by their pin")
+    unrouted = sorted(nets - set(chosen))
+    if unrouted:
+        print("merge_gds: no routed wire, so no label: " + " ".join(unrouted))
 
 
 def read_gds(path):
@@ -72,6 +153,8 @@ def main():
     config.read_lef_with_def = False
     config.macro_resolution_mode = 1
     config.dbu = 0.001
+    config.instance_property_name = INSTANCE_PROPERTY
+    config.net_property_name = NET_PROPERTY
     options = db.LoadLayoutOptions()
     options.lefdef_config = config
     layout = db.Layout()
@@ -118,6 +201,8 @@ def main():
     }
     if abstracts:
         fail("cells still abstract: " + ", ".join(sorted(abstracts)))
+
+    label_nets(layout, top, signal_nets(def_path))
 
     # drop abstract leftovers
     for cell in list(layout.top_cells()):
