@@ -92,7 +92,7 @@ lib: $(BUILT_LIB) $(BUILD)/verilog/.done
 
 charcheck: $(CHARCHECK_LIB)
 
-block: $(BUILD)/block/ovtempo_rings.gds
+block: $(BUILD)/block/ovtempo_rings.gds $(BUILD)/block/ovtempo_rings.spice
 
 $(BUILD)/block/ovtempo_rings.odb: block/flow.tcl block/ovtempo_rings.v $(BUILT_LEF)
 	mkdir -p $(BUILD)/block
@@ -101,6 +101,15 @@ $(BUILD)/block/ovtempo_rings.odb: block/flow.tcl block/ovtempo_rings.v $(BUILT_L
 
 $(BUILD)/block/ovtempo_rings.gds: $(BUILD)/block/ovtempo_rings.odb block/merge_gds.py $(GDS)
 	OVT_LEF_DIR=$(BUILD)/lef $(PYTHON_EXE) block/merge_gds.py
+
+# flat extraction of the merged GDS with coupling capacitance, .ext files in their own folder
+$(BUILD)/block/ovtempo_rings.spice: $(BUILD)/block/ovtempo_rings.gds block/extract.tcl
+	rm -rf $(BUILD)/block/extract $@
+	mkdir -p $(BUILD)/block/extract
+	cd $(BUILD)/block/extract && OVT_BUILD=$(abspath $(BUILD)) $(MAGIC) $(abspath block/extract.tcl) </dev/null >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep -q "^Error\|can't read\|invalid command" $(BUILD)/block/extract/magic.log && { tail -20 $(BUILD)/block/extract/magic.log; exit 1; } || true
+	test -s $@
 
 # hold bench at tt on the extracted C-elements, outside signoff
 hold: $(BUILD)/extracted/.done

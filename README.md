@@ -12,6 +12,7 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 | `make` | builds every view from source under `build/` (layouts, GDS, LEF, extracted netlists, Liberty and Verilog), the ring macro and the Liberty of the kit-cell check |
 | `make test` | builds as `make` does, runs pytest, then `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`; it fails if either fails |
 | `make lib` | characterises every cell at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
+| `make block` | places and routes the ring macro, merges its GDS into `build/block/` and extracts it flat with Magic, with coupling capacitance, into `build/block/ovtempo_rings.spice` |
 | `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements, outside signoff |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
 
@@ -22,6 +23,12 @@ check. Only a last line of
 everything that failed is listed in `signoff/pending`, which also names every cell, bench,
 ring and fault not built yet.
 
+The merged macro GDS keeps the DEF name of every instance as GDS property 61, which Magic
+reads as the instance name. Every routed signal net carries one text label with its DEF
+name, on one of its wires or, for a net with a pin, on the pin. Nodes in the extracted
+netlist are therefore named as in the Verilog, for example `str_ref_y0` and
+`str_ref_stage0/Y_N`.
+
 ## Tools
 
 The build expects these on `PATH`, with the sky130A PDK in `$PDK_ROOT` (default `/opt/pdk`):
@@ -29,7 +36,7 @@ The build expects these on `PATH`, with the sky130A PDK in `$PDK_ROOT` (default 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, routed-block and model checks |
-| Magic | layout generation, GDS and LEF |
+| Magic | layout generation, GDS and LEF, and the macro's flat extraction |
 | OpenROAD | placement and routing of the ring macro |
 | KLayout (Python module in `$PYTHON_EXE`) | merging the macro's GDS |
 | ngspice | characterisation and testbenches |
