@@ -22,7 +22,7 @@ CHAR_SOURCES := char/char.py char/logic.py char/libertyread.py char/cells.toml c
 BUILT_LIB := $(CORNERS:%=$(BUILD)/lib/ovtempo__%.lib)
 CHARCHECK_LIB := $(BUILD)/charcheck/charcheck__$(KIT_CORNER).lib
 
-.PHONY: all views lef lib charcheck block hold test pytest signoff clean
+.PHONY: all views lef lib charcheck block hold rings test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: views block $(BUILT_LIB) $(BUILD)/verilog/.done $(CHARCHECK_LIB)
@@ -115,6 +115,10 @@ $(BUILD)/block/ovtempo_rings.spice: $(BUILD)/block/ovtempo_rings.gds block/extra
 hold: $(BUILD)/extracted/.done
 	python3 benches/hold_run.py --corner tt --dir $(BUILD)/hold \
 	    $(BUILD)/extracted/ovt_celem2_ref.spice $(BUILD)/extracted/ovt_celem2_lowvar.spice
+
+# rings bench at tt on the macro's extraction, outside signoff
+rings: block $(BUILD)/extracted/.done
+	python3 benches/rings/rings.py --corner tt --dir $(BUILD)/rings/tt
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
