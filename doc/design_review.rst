@@ -11,10 +11,13 @@ and 11, from the issue "Cases from a second review of the plan". Both concern pa
 built yet, so neither has been simulated here.
 
 The last column names the check that shows each fix holds. So far only ovt_celem2 and
-ovt_celem2ib_r in both sizings, their Liberty and Verilog, the hold bench, the first routed
-macro (Muller pipelines of both cells) and the CDL lint exist, so most rows say "not built
-yet" with the planned check in parentheses. Finding 12 came from the
-first routed macro.
+ovt_celem2ib_r in both sizings, their Liberty and Verilog, the hold bench, the ring macro
+(Muller pipelines, the STR of each sizing, the kit ring and the kit chains), the rings bench
+and the CDL lint exist, so several rows say "not built yet" with the planned check in
+parentheses. Finding 12 came from the first routed macro. Findings 13 to 17 come from a
+review of the change that cuts the rings bench from the macro's extraction, in which one
+reviewer ran the first macro through a Magic extraction and a ring probe ("Design review of
+the architecture", section Review of the ring-bench change).
 
 Findings
 --------
@@ -73,9 +76,12 @@ Findings
      - rings is a command bench with one ngspice session for each corner and one sourced
        circuit for each ring, each including ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
        Codes are swept with ``alter``, and a run covers start-up plus three periods at a
-       20 ps maximum step. The time measured at ss is the bench's ``minutes``.
-     - not built yet (rings bench at tt and ss, its time in the CI table, one ring at 20 ps
-       held within 0.5 % of a 2 ps run)
+       20 ps maximum step (eight periods since finding 15). The time measured at ss is the
+       bench's ``minutes``.
+     - the rings bench at tt and ss in ``signoff run``, its time in ``doc/ci_times.rst``, and
+       ``tests/test_rings_bench.py::test_kit_ring_period_at_its_step_within_half_a_percent_of_2ps``.
+       The kit ring read 0.75 % long at 20 ps, so it runs at a 10 ps step, where it is
+       0.18 % from a 2 ps run (Rings bench, section Step)
    * - 5
      - serious
      - A WCHB head latch C(RESET_B, !L_E) fires when reset is released, because L_E is
@@ -135,11 +141,16 @@ Findings
      - The STR and WCHB rings of the macro can be dead while every binding check passes.
        The rings bench sources its own SPICE circuits, nothing ties them to the macro's
        structural Verilog, and every STR and WCHB ring row is stretch.
-     - The bench's ring circuits will be generated from the macro's structural Verilog,
-       and the rings bench will fail unless every ring starts from reset and keeps
-       oscillating, with the planned token count in the STR and WCHB rings. The rule stands
-       in ``signoff/pending`` (``unbuilt:case:rings_from_macro``) until the bench is built.
-     - not built yet (rings bench on circuits generated from the macro's Verilog)
+     - The bench's ring circuits come from the routed macro itself, cut from its flat
+       extraction and held to its structural Verilog (findings 13 and 14), and binding rows
+       fail unless every ring starts from reset and keeps oscillating, with the planned
+       token count in the STR and WCHB rings.
+     - STR and kit ring: ``rings_str_*_tokens``, ``rings_str_*_cycles`` and
+       ``rings_kit_ring_cycles`` in ``signoff run`` at tt and ss, and
+       ``tests/test_rings_bench.py::test_str_without_junction_inverters_stops`` (0 cycles).
+       That case still reads 3 tokens, because the token rule takes each junction's
+       inversion from the design. It is a strict expected failure and the miss
+       ``miss:rings:str_tokens_from_design``. WCHB ring not built yet
    * - 12
      - serious
      - Found by the first routed macro, not by a review. A cell with lvt pfets can't draw
@@ -154,6 +165,64 @@ Findings
        so the rule stays listed as a miss in ``signoff/pending``
        (``miss:abutment:ovt_celem2_ref_corner``).
      - signoff routed (KLayout DRC of the macro), run in CI
+   * - 13
+     - serious
+     - Joined through devices and capacitors, the two pipelines of the first macro, which
+       share no net, came out as one circuit of 68 nets, linked by 63 coupling capacitors
+       between the ref and lowvar pipelines (the largest 0.23 fF). In the full macro each
+       ring's cut would be most of the macro. A shared control pin or tie cell would join
+       rings the same way.
+     - Nets are joined through device terminals only, never through a supply or a body. A
+       coupling capacitor that leaves the cut becomes a capacitor to VGND, and the total is
+       printed. Each ring has its own control pins, and each cut must hold exactly the
+       instances that the structural Verilog gives its ring.
+     - ``tests/test_rings_bench.py::test_macro_cuts_into_separate_rings`` (the four
+       pipelines of the first macro and the five new rings cut apart, each with its own
+       devices and nets), ``tests/test_rings_cut.py`` (a device joining two rings, a
+       device of another instance, one device short or over)
+   * - 14
+     - serious
+     - KLayout's merge stored no instance names, so Magic numbered the cells in file order
+       (pipe_ref_stage0 became ovt_celem2_ref_2), and Magic keeps one name per net, so two
+       of four stage outputs could be reached only as the next stage's A. The token rows
+       could not be read.
+     - The merge keeps the DEF instance names as GDS property 61 and puts a top-cell label
+       with the DEF net name on a routed wire of every signal net. A missing name fails the
+       bench.
+     - ``tests/test_merge_gds.py`` (names and labels in the merged GDS),
+       ``tests/test_rings_bench.py::test_missing_label_fails`` and
+       ``test_missing_instance_name_fails``
+   * - 15
+     - serious
+     - A healthy ring of 8.3 ns period whose output first rises 8.2 ns after release, run
+       for start-up plus three periods (about 34 ns), shows only two cycles in the second
+       half of the run, where the row asks for 3.
+     - Every run lasts start-up plus at least eight periods of the slowest code, so its
+       second half holds four or more.
+     - the bench fails a ring whose run holds fewer than eight periods after its first
+       output edge, ``rings_*_cycles`` at tt and ss in ``signoff run``, and
+       ``tests/test_rings_bench.py::test_healthy_rings_run_at_ss``
+   * - 16
+     - moderate
+     - Counting the stages whose output differs from the next one gives an even number
+       around any ring, so a healthy STR with three inverted junctions never reads 3.
+       Counting WCHB stages with a rail high reads 2 to 6 for two tokens, because a token
+       spans two or three stages while it hops.
+     - STR: a token is a junction where Y_i xor Y_i+1 xor inv_i is 1. WCHB: a token is a
+       run of consecutive stages with a rail high, the head taken as a wire, and both rails
+       high is an error.
+     - STR: ``tests/test_rings_measure.py::test_reset_str_holds_three_tokens`` and
+       ``test_one_or_five_tokens_fail_the_row`` (each count in two orders of junction
+       values). WCHB counter not built yet
+   * - 17
+     - moderate
+     - If every fault rebuilt the macro and replayed the rings, faults would take about
+       35 minutes and CI about 78. A ``minutes`` time-out measured on 8 cores leaves no
+       margin on 2.
+     - Only the swapped-code fault rebuilds the macro, and ``minutes`` carries a margin for
+       2 cores.
+     - rings ``minutes`` = 5 against 1.7 minutes measured at ss on 8 cores
+       (``doc/ci_times.rst``). The swapped-code fault is not built yet
 
 Other results
 -------------

@@ -14,6 +14,7 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 | `make lib` | characterises every cell at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
 | `make block` | places and routes the ring macro, merges its GDS into `build/block/` and extracts it flat with Magic, with coupling capacitance, into `build/block/ovtempo_rings.spice` |
 | `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements, outside signoff |
+| `make rings` | runs the rings bench (`benches/rings/rings.py`) at tt on the rings cut from the macro's extraction, outside signoff, into `build/rings/tt/` |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
 
 `make lef` copies freshly written LEF into `lef/` for committing, and `make lib` does the
