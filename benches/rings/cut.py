@@ -160,7 +160,7 @@ def subckt_devices(text):
             counts[inside] = 0
         elif word == ".ends":
             inside = None
-        elif inside and word[0] in "xm" :
+        elif inside and word[0] in "xm":
             counts[inside] += 1
     return counts
 

@@ -27,6 +27,8 @@ TROUBLE = re.compile(r"error|aborted|failed|not found|can't|cannot|too small|sin
 # ngspice goes on to the next method after these, and stops with an error if all fail
 STEPPING = re.compile(r"^Warning: (Dynamic gmin|gmin|source) stepping failed")
 
+QUOTES = "\"'"
+
 RELEASE_NS = 1.0
 RAMP_NS = 0.05
 PERIODS_AFTER_START = 8
@@ -91,9 +93,9 @@ def library_section(path, name):
             if inside:
                 return lines
         elif inside and keyword == ".include":
-            lines.append(f'.include "{Path(path).parent / words[1].strip(chr(34) + chr(39))}"')
+            lines.append(f'.include "{Path(path).parent / words[1].strip(QUOTES)}"')
         elif inside and keyword == ".lib":
-            lines += library_section(Path(path).parent / words[1].strip(chr(34) + chr(39)), words[2])
+            lines += library_section(Path(path).parent / words[1].strip(QUOTES), words[2])
         elif inside:
             lines.append(line.strip())
     raise RingsError(f"no section {name} in {path}")
@@ -216,10 +218,10 @@ def read_waves(path, ring):
     if data.shape[1] != 2 * len(names):
         raise RingsError(f"{path} holds {data.shape[1]} columns, expected {2 * len(names)}")
     # wrdata prints nine digits, so time points closer than that repeat a time; keep the first
-    kept = numpy.concatenate(([True], numpy.diff(data[:, 0]) > 0))
-    if numpy.any(numpy.diff(data[kept, 0]) <= 0):
+    steps = numpy.diff(data[:, 0])
+    if numpy.any(steps < 0):
         raise RingsError(f"{path}: sample times fall")
-    data = data[kept]
+    data = data[numpy.concatenate(([True], steps > 0))]
     return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
 
 
