@@ -222,8 +222,8 @@ Findings
      - Only the swapped-code fault rebuilds the macro, and ``minutes`` carries a margin for
        2 cores.
      - rings ``minutes`` = 5 against 1.12 minutes at ss in the CI run of
-       ``doc/ci_times.rst`` and 1.66 minutes in a working-tree ``signoff run`` while other
-       runs shared the cores. The swapped-code fault is not built yet
+       ``doc/ci_times.rst``, and 1.66 minutes in a ``signoff run --only spec`` in the working
+       tree. The swapped-code fault is not built yet
 
 Other results
 -------------
