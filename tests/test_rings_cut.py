@@ -105,6 +105,17 @@ def test_garbled_verilog_fails():
         cut_of("cc")
 
 
-@pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("0", 0.0), ("2e-15", 2e-15), (".5p", 0.5e-12)])
+@pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("0", 0.0), ("9e-19", 9e-19), (".5p", 0.5e-12)])
 def test_capacitor_values(text, value):
     assert cut.farads(text) == pytest.approx(value, abs=1e-30)
+
+
+@pytest.mark.parametrize("text", ["2e-15", "1e-18", "1.5fF", "f"])
+def test_bare_or_garbled_capacitor_value_fails(text):
+    with pytest.raises(cut.CutError):
+        cut.farads(text)
+
+
+def test_garbled_capacitor_value_names_its_line():
+    with pytest.raises(cut.CutError, match="line 10"):
+        cut.read_flat(FLAT.replace("C0 aa_n0 VGND 1.5f", "C0 aa_n0 VGND 1.5q"))

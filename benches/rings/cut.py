@@ -6,6 +6,7 @@ from pathlib import Path
 
 SUPPLIES = ("VPWR", "VGND")
 POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
+BARE_LIMIT_F = 1e-18
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -67,10 +68,15 @@ class Cut:
 # flat netlist
 
 def farads(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)", text.strip())
+    """A capacitance as Magic writes it: a number with an SI prefix, or a bare number only
+    below 1e-18 F (such as 0). A larger bare number is taken as garbled, not as farads."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnumAFPNUM]?)", text.strip())
     if not match:
         raise CutError(f"capacitor value {text!r} is not a number")
-    return float(match[1]) * UNITS[match[2]]
+    number, prefix = float(match[1]), match[2].lower()
+    if not prefix and abs(number) >= BARE_LIMIT_F:
+        raise CutError(f"bare capacitor value {text!r} would be in farads")
+    return number * UNITS[prefix]
 
 
 def read_flat(text):
@@ -98,7 +104,11 @@ def read_flat(text):
         elif first == "C":
             if len(words) != 4:
                 raise CutError(f"line {number}: capacitor line not understood: {line.strip()}")
-            capacitors.append(Capacitor(words[0], (words[1], words[2]), farads(words[3])))
+            try:
+                value = farads(words[3])
+            except CutError as error:
+                raise CutError(f"line {number}: {error}") from None
+            capacitors.append(Capacitor(words[0], (words[1], words[2]), value))
         else:
             raise CutError(f"line {number}: line not understood: {line.strip()}")
     if not devices:

@@ -12,7 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from cut import CutError, farads, read_flat  # noqa: E402
 from libertyread import LibertyError, kit_cell_text, parse, table  # noqa: E402
 
 KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -31,11 +33,6 @@ SETTLED_NS = 1e-4
 MAX_PASSES = 50
 START_SLEW_NS = 0.05
 
-# Magic writes a value below 1e-18 F as a bare number and every other one with an SI prefix,
-# so a larger bare number is taken as garbled rather than as farads.
-BARE_LIMIT_F = 1e-18
-SUFFIX_FF = {"f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)")
 
 
 class RingError(Exception):
@@ -58,33 +55,21 @@ KIT_RING_SINKS = {**{f"kit_ring_n{k}": [(INV1, "A")] for k in range(6)},
 # cut netlist
 
 def capacitance_ff(text):
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise RingError(f"unreadable capacitance '{text}'")
-    number, suffix = float(match.group(1)), match.group(2).lower()
-    if not suffix:
-        if abs(number) >= BARE_LIMIT_F:
-            raise RingError(f"bare capacitance '{text}' would be in farads")
-        return number * 1e15
-    if suffix not in SUFFIX_FF:
-        raise RingError(f"capacitance '{text}' has an unexpected unit")
-    return number * SUFFIX_FF[suffix]
+    try:
+        return farads(text) * 1e15
+    except CutError as error:
+        raise RingError(str(error)) from None
 
 
 def wire_loads(cut_text, nets):
+    try:
+        flat = read_flat(cut_text)
+    except CutError as error:
+        raise RingError(str(error)) from None
     found = {net: [] for net in nets}
-    for number, line in enumerate(cut_text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) != 4:
-            raise RingError(f"line {number}: capacitor line is not 'C name node node value'")
-        try:
-            value = capacitance_ff(words[3])
-        except RingError as error:
-            raise RingError(f"line {number}: {error}") from None
-        for net in set(words[1:3]) & found.keys():
-            found[net].append(value)
+    for capacitor in flat.capacitors:
+        for net in set(capacitor.nodes) & found.keys():
+            found[net].append(capacitor.farads * 1e15)
 
     missing = [net for net, values in found.items() if not values]
     if missing:
