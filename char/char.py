@@ -7,14 +7,16 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic import CellLogic, Expression, LogicError, when_text  # noqa: E402
+from arcs import keep_slowest, pair_arcs, plan_arcs, slowest_sides  # noqa: E402,F401
+from logic import CellLogic, LogicError, when_text  # noqa: E402
 from libertyread import read_grid  # noqa: E402
+from search import bracket, greatest, least_by_margin, least_passing  # noqa: E402,F401
+from session import CharError, Session, parse_measures, read_measures  # noqa: E402,F401
 
 HERE = Path(__file__).resolve().parent
 # The maximum time step of a point is a twentieth of its output transition, kept between
@@ -26,17 +28,42 @@ STEPS_PER_TRANSITION = 20
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLE_TRIES = 10
 FIRST_SETTLE_NS = 1.0
+# After an edge a run lasts SETTLE_SPANS times the delay plus transition of the point before
+# in the row, grown by SETTLE_GROWTH of the load's growth, and at least SETTLE_MIN_NS, and
+# twice as long until the output is within 1 % of its rail. The energy is taken over that
+# window less leakage. The current that follows an edge stays below the leakage of the held
+# state for tens of nanoseconds, so the window's length moves the energy a little. Windows
+# of four spans grown by the whole load growth, as before, gave ovt_celem2_lowvar and
+# ovt_celem2_ref energies within 0.5 % of these on three rows at tt, in about twice the
+# time points.
+SETTLE_SPANS = 3.0
+SETTLE_GROWTH = 1 / 3
+SETTLE_MIN_NS = 0.2
 # Inner nodes of a stack that is off on both sides settle through leakage alone, over
 # tens of microseconds, so a leakage state is held this long with a coarse step.
 LEAK_HOLD_MS = 10.0
-# The vectors before an arc's edge keep the output where it is and move only inner
-# nodes. Each is held this long, or twice as long until the output sits within 1 % of
-# its rail over the second half of the last one.
+LEAK_LEAD_NS = 5.0
+# A stored side state is reached from a vector that sets the state, one input change at a
+# time, each vector held LEAD_NS and twice as long until the output sits within 1 % of its
+# rail and no inner node moves faster than NODE_RATE of the supply per nanosecond, both over
+# the second half of the last one. A node that a pass device charges past its threshold
+# creeps on for microseconds, so a rate and not a level is asked for. At this rate the 5 ns
+# hold of ovt_celem2_ref's B arcs gives delays within 0.1 % of a 10 ns hold.
 LEAD_NS = 5.0
+NODE_RATE = 0.01
+# That path is run once for each side state at the coarsest step, and every run from the
+# state starts at an operating point with each inner node and the output held at the
+# voltage it had FIRST_EVENT_NS before the end of the path, through FORCE_SIEMENS, let go
+# over the first FORCE_RELEASE_PS. Its first edge comes FIRST_EVENT_NS after the start.
+# A return edge in the same run waits beyond its first edge's settling time from
+# RETURN_WAIT_NS, doubled until the output and inner nodes are quiet in the same way.
+FIRST_EVENT_NS = 0.2
+FORCE_SIEMENS = 0.01
+FORCE_RELEASE_PS = 10.0
+RETURN_WAIT_NS = 0.625
 CAP_POINT = (2, 0)
 LEVEL_MARGIN = 0.01
 STOP_GRID = 10e-12
-STOP_TRIES = 3
 # A recovery, removal or pulse width is the least time between the two edges at which the
 # output still ends at its rail and first crosses 50 % at most 10 % later than with the edges
 # far apart. Where the output must stand, it may stray at most 10 % of the swing further.
@@ -44,13 +71,22 @@ STOP_TRIES = 3
 # near 50 % couples it back across (lowvar, up to 0.17 ns later), although the cell stores.
 DEGRADE = 0.10
 FINAL_MARGIN = 0.10
-RACE_RESOLUTION_PS = 0.5
 FAR_NS = 1.0
-FIRST_EVENT_NS = 0.2
-
-
-class CharError(Exception):
-    pass
+# The first point of a constraint table is searched to 0.5 ps. Every other one starts from
+# its neighbour's value and a tenth of it above or below, and ends at 0.2 % of it.
+RACE_RESOLUTION_PS = 0.5
+RACE_SHARE = 0.002
+NEAR_SHARE = 0.1
+NEAR_MIN_NS = 0.02
+# A trial of a search runs for twice the time the output needs to pass after the last edge,
+# and the value found is run once more with the edges' full settling time.
+PROBE_FACTOR = 2.0
+# The step that the far-apart runs' own transitions ask for is taken this much finer, so
+# that a run at that step does not ask again for a hair less.
+STEP_SHORTFALL = 0.95
+MEASURE_NAMES = {"dly", "tfirst", "tsecond", "tback", "supplyat", "supplyend", "pinat",
+                 "pinend", "vpremin", "vpremax", "vend", "vstart", "ileak", "vout", "tcross", "vtop",
+                 "vbottom", "vbetween"}
 
 
 def expand(path):
@@ -78,164 +114,71 @@ def cell_logic(spec):
                      state_function=spec.get("state_function"))
 
 
-def subckt_ports(netlist, cell):
-    pattern = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE)
-    lines = netlist.read_text().splitlines()
-    for number, line in enumerate(lines):
+def subckt_lines(netlist, cell):
+    """The header and body lines of one subcircuit, continuation lines joined."""
+    pattern = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+    joined = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for number, line in enumerate(joined):
         match = pattern.match(line)
         if match and match.group(1) == cell:
-            ports = match.group(2).split()
-            for follow in lines[number + 1:]:
-                if not follow.startswith("+"):
-                    break
-                ports += follow[1:].split()
-            return [port for port in ports if "=" not in port]
+            body = []
+            for follow in joined[number + 1:]:
+                if re.match(r"^\s*\.ends\b", follow, re.IGNORECASE):
+                    return line, body
+                body.append(follow)
+            raise CharError(f"subcircuit {cell} in {netlist} has no .ends")
     raise CharError(f"{netlist} has no subcircuit {cell}")
 
 
-# arcs
-
-def plan_arcs(logic, arcs):
-    """Every (pin, when, output edge) with the side states that switch the output."""
-    planned = []
-    for arc in arcs:
-        pin = arc["pin"]
-        if pin not in logic.inputs:
-            raise CharError(f"arc pin {pin} is not an input")
-        condition = Expression(arc["when"]) if arc.get("when") else None
-        if condition and pin in condition.names():
-            raise CharError(f"arc {pin}: its when names the pin itself")
-        by_edge = {}
-        for side in logic.vectors():
-            if side[pin] != 0 or (condition and not condition(side)):
-                continue
-            for pin_edge in ("rise", "fall"):
-                before = dict(side, **{pin: 0 if pin_edge == "rise" else 1})
-                after = dict(side, **{pin: 1 - before[pin]})
-                for state in logic.stable_states(before):
-                    _, out_before = logic.settle(before, state)
-                    state_after, out_after = logic.settle(after, state)
-                    if out_before == out_after:
-                        continue
-                    out_edge = "rise" if out_after else "fall"
-                    by_edge.setdefault(out_edge, []).append(
-                        {"pin_edge": pin_edge, "before": before, "state": state,
-                         "after_state": state_after, "out_before": out_before})
-        if not by_edge:
-            raise CharError(f"arc {pin} when {arc.get('when')}: the output never switches")
-        senses = {"positive_unate" if side["pin_edge"] == out_edge else "negative_unate"
-                  for out_edge, sides in by_edge.items() for side in sides}
-        if len(senses) != 1:
-            raise CharError(f"arc {pin} when {arc.get('when')} is not unate")
-        sense = senses.pop()
-        for out_edge in sorted(by_edge):
-            planned.append({"pin": pin, "when": arc.get("when"), "out_edge": out_edge,
-                            "sense": sense, "sides": by_edge[out_edge]})
-    return planned
+def subckt_ports(netlist, cell):
+    header, _ = subckt_lines(netlist, cell)
+    return [port for port in header.split()[2:] if "=" not in port]
 
 
-def keep_slowest(results):
-    """Per grid point, the side state with the greatest delay gives every table."""
-    if not results:
-        raise CharError("no side state was simulated")
-    delays = [result["delay"] for result in results]
-    shapes = {(len(d), len(d[0])) for d in delays}
-    if len(shapes) != 1:
-        raise CharError("side states have unequal grids")
-    rows, columns = shapes.pop()
-    kept = {key: [[None] * columns for _ in range(rows)] for key in results[0]}
-    for i in range(rows):
-        for j in range(columns):
-            simulated = [d[i][j] is not None for d in delays]
-            if not any(simulated):
-                continue
-            if not all(simulated):
-                raise CharError(f"point ({i}, {j}) was simulated for some side states only")
-            slowest = max(range(len(results)), key=lambda k: results[k]["delay"][i][j])
-            for key in kept:
-                kept[key][i][j] = results[slowest][key][i][j]
-    return kept
+def inner_nets(netlist, cell):
+    """Nets of the subcircuit that are not its ports, in lower case as ngspice names them."""
+    header, body = subckt_lines(netlist, cell)
+    ports = {port.lower() for port in header.split()[2:] if "=" not in port}
+    found = set()
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x":
+            terminals = [field for field in fields[1:] if "=" not in field][:-1]
+        elif kind == "m":
+            terminals = fields[1:5]
+        elif kind in "crd":
+            terminals = fields[1:3]
+        else:
+            raise CharError(f"{cell}: cannot read the nets of '{line.strip()}'")
+        found.update(terminal.lower() for terminal in terminals)
+    return sorted(found - ports - {"0"})
 
 
 # ngspice session
-
-def check_lines(lines):
-    bad = [line for line in lines
-           if re.search(r"error|aborted|failed|not found|can't|cannot|too small", line, re.I)]
-    if bad:
-        raise CharError("ngspice: " + " | ".join(bad[:4]))
-
-
-class Session:
-    def __init__(self, workdir, deck, binary=None):
-        self.binary = binary or os.environ.get("OVT_NGSPICE", "ngspice")
-        self.log = open(workdir / "session.log", "w")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            self.process = subprocess.Popen([self.binary, "-p"], cwd=workdir,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT, text=True, bufsize=1,
-                                            env=environment)
-        except OSError as error:
-            raise CharError(f"ngspice did not start: {error}") from error
-        self.count = 0
-        try:
-            self.run(["set num_threads=1", f"source {deck}"], check_errors=True)
-        except CharError:
-            self.process.kill()
-            self.process.wait()
-            self.log.close()
-            raise
-
-    def run(self, commands, check_errors=True):
-        self.count += 1
-        mark = f"@@ovtchar{self.count}"
-        text = "\n".join(commands) + f"\necho {mark}\n"
-        self.log.write(text)
-        try:
-            self.process.stdin.write(text)
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError) as error:
-            raise CharError(f"ngspice stopped: {error}") from error
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("\n".join(lines))
-                raise CharError("ngspice ended before the command finished: "
-                                + " | ".join(lines[-5:]))
-            line = line.rstrip("\n")
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        self.log.write("\n".join(lines) + "\n")
-        if check_errors:
-            check_lines(lines)
-        return lines
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError):
-            pass
-        self.process.wait()
-        self.log.close()
-
-
-# stimulus
 
 def net(name):
     return name.lower()
 
 
-def write_deck(workdir, cell, spec, corner, netlist, ports, logic):
+def write_deck(workdir, cell, spec, corner, netlist, ports, logic, held=()):
     pdk = expand("$PDK_ROOT")
     supply = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     known = set(logic.inputs) | {logic.output} | set(supply)
     unknown = [port for port in ports if port not in known]
     if unknown:
         raise CharError(f"{cell}: ports {unknown} are neither pins nor supplies")
+    # a measure named as a node hides that node's vector from every later measure
+    clashes = {net(pin) for pin in logic.inputs + [logic.output]} & MEASURE_NAMES
+    if clashes:
+        raise CharError(f"{cell}: pins {sorted(clashes)} are named as measures")
     connections = " ".join(supply.get(port, net(port)) for port in ports)
     lines = [
         f"* ovtempo characterisation: {cell} at {corner['name']}",
@@ -250,6 +193,22 @@ def write_deck(workdir, cell, spec, corner, netlist, ports, logic):
     for pin in logic.inputs:
         lines.append(f"vin_{net(pin)} {net(pin)} 0 pwl(0 0 1n 0)")
     lines.append(f"cload {net(logic.output)} 0 1f")
+    # The charge that the supply and each input source deliver is integrated by ngspice
+    # itself, on a 1 F capacitor for each. Integrating the saved currents afterwards misses
+    # how a step at a breakpoint was taken, and at a 20 ps step a fast edge's supply charge
+    # then came out up to 3 % off, depending on where the steps fell.
+    lines.append("vmeter_on meter_on 0 pwl(0 0 1n 0)")
+    for name, source in [("supply", "vpwr")] + [(net(pin), f"vin_{net(pin)}")
+                                                for pin in logic.inputs]:
+        lines += [f"bmeter_{name} 0 meter_{name} i = v(meter_on) * i({source})",
+                  f"cmeter_{name} meter_{name} 0 1",
+                  f"rmeter_{name} meter_{name} 0 1e15"]
+    if held:
+        lines.append("vforce_on force_on 0 pwl(0 0 1n 0)")
+    for number, node in enumerate(held):
+        lines += [f"vforce{number} force{number} 0 pwl(0 0 1n 0)",
+                  f"bforce{number} {node} 0 i = v(force_on) * (v({node}) - v(force{number})) "
+                  f"* {FORCE_SIEMENS:g}"]
     lines.append(".end")
     deck = workdir / "deck.spice"
     deck.write_text("\n".join(lines) + "\n")
@@ -271,6 +230,37 @@ def pwl_commands(logic, vectors, times, ramps, vdd):
     return commands
 
 
+def stop_time(end, step):
+    # a stop time that is a whole number of maximum steps ends in "timestep too small",
+    # so it sits half a step off that grid
+    return math.ceil(end / STOP_GRID) * STOP_GRID + step / 2
+
+
+def clamp_step(transition):
+    return min(MAX_STEP_PS * 1e-12, max(MIN_STEP_PS * 1e-12, transition / STEPS_PER_TRANSITION))
+
+
+def next_settle(span, load, next_load):
+    """The settling time after the edge at the next load of a row, from the delay plus
+    transition at this one."""
+    growth = 1 + SETTLE_GROWTH * (next_load / load - 1)
+    return max(SETTLE_MIN_NS * 1e-9, SETTLE_SPANS * span * growth)
+
+
+def starts_alike(found, rests, vdd):
+    """Whether every node is within 1 % of the supply of where a run of its own starts."""
+    if len(found) != len(rests):
+        raise CharError("unequal node lists")
+    return all(abs(value - rest) <= LEVEL_MARGIN * vdd for value, rest in zip(found, rests))
+
+
+def nodes_quiet(moves, window, vdd):
+    """Whether no inner node moved faster than NODE_RATE of the supply per nanosecond over
+    a window (s). moves maps each node to its max less min there."""
+    limit = NODE_RATE * vdd * window * 1e9
+    return all(move <= limit for move in moves.values())
+
+
 class Characteriser:
     def __init__(self, cell, spec, corner, netlist, workdir, fixed_step_ps=None, binary=None):
         self.cell = cell
@@ -285,113 +275,130 @@ class Characteriser:
         if not netlist.is_file():
             raise CharError(f"netlist {netlist} is missing")
         ports = subckt_ports(netlist, cell)
+        self.inner = inner_nets(netlist, cell)
         workdir.mkdir(parents=True, exist_ok=True)
-        deck = write_deck(workdir, cell, spec, corner, netlist, ports, self.logic)
-        self.session = Session(workdir, deck.name, binary)
         self.output = net(self.logic.output)
+        # held at the start of a run from a stored state
+        self.nodes = [f"xdut.{node}" for node in self.inner] + [self.output]
+        self.held = self.nodes if self.logic.has_state else []
+        deck = write_deck(workdir, cell, spec, corner, netlist, ports, self.logic, self.held)
+        saved = [f"v({net(pin)})" for pin in self.logic.inputs] + [f"v({self.output})",
+                                                                     "i(vpwr)"]
+        saved += [f"i(vin_{net(pin)})" for pin in self.logic.inputs]
+        saved += ["v(meter_supply)"] + [f"v(meter_{net(pin)})" for pin in self.logic.inputs]
+        saved += [f"v(xdut.{node})" for node in self.inner]
+        self.session = Session(workdir, deck.name, binary, saved)
+        self.starts = {}
+        self.leads = {}
+        self.rests = {}
 
-    def transient(self, vectors, edge_ramp, settle, load, step, lead=None):
+    # stored states
+
+    def start_state(self, path, level):
+        """The voltage of each held node at the end of a path, where the output is at level,
+        from one run through it at the coarsest step, or None for a path that is its own
+        operating point."""
+        if len(path) == 1:
+            return None
+        key = path_key(path)
+        if key in self.starts:
+            return self.starts[key]
+        vdd, out = self.vdd, self.output
+        minimum_ramp = 0.01e-9 / (SLEW_HIGH - SLEW_LOW)
+        lead = LEAD_NS * 1e-9
+        step = MAX_STEP_PS * 1e-12
+        for _ in range(SETTLE_TRIES):
+            times = [lead * k for k in range(1, len(path))]
+            end = lead * len(path)
+            commands = ["alter cload = 1e-15"] + self.force_commands()
+            commands += pwl_commands(self.logic, path, times,
+                                     [minimum_ramp] * (len(path) - 1), vdd)
+            self.session.run(commands)
+            self.session.tran(stop_time(end, step), step)
+            quiet = end - lead / 2
+            capture = end - FIRST_EVENT_NS * 1e-9
+            commands = [f"meas tran vpremin min v({out}) from={quiet:.12g} to={end:.12g}",
+                        f"meas tran vpremax max v({out}) from={quiet:.12g} to={end:.12g}"]
+            commands += self.quiet_commands("n", quiet, end)
+            commands += [f"meas tran held{number} find v({node}) at={capture:.12g}"
+                         for number, node in enumerate(self.held)]
+            lines = self.session.run(commands, check_errors=False)
+            values = parse_measures(lines, ["vpremin", "vpremax"] + [
+                f"held{number}" for number in range(len(self.held))])
+            if max(abs(values["vpremin"] - vdd * level),
+                   abs(values["vpremax"] - vdd * level)) > LEVEL_MARGIN * vdd \
+                    or not nodes_quiet(self.node_moves(lines, "n"), lead / 2, vdd):
+                lead *= 2
+                continue
+            self.starts[key] = [values[f"held{number}"] for number in range(len(self.held))]
+            self.leads[key] = lead
+            return self.starts[key]
+        raise CharError(f"{self.cell}: output or inner nodes not settled along {path} "
+                        f"in {SETTLE_TRIES} tries")
+
+    def resting(self, side):
+        """The voltage of every node at the start of a run of one side state alone."""
+        path = self.logic.path_to(side["before"], side["state"])
+        if len(path) > 1:
+            return self.start_state(path, side["out_before"])
+        key = path_key(path)
+        if key not in self.rests:
+            commands = ["alter cload = 1e-15"] + self.force_commands()
+            commands += pwl_commands(self.logic, path, [], [], self.vdd)
+            self.session.run(commands)
+            self.session.tran(stop_time(FIRST_EVENT_NS * 1e-9, 1e-12), 1e-12)
+            commands = [f"meas tran rest{number} find v({node}) at=0"
+                        for number, node in enumerate(self.nodes)]
+            values = parse_measures(self.session.run(commands, check_errors=False),
+                                    [f"rest{number}" for number in range(len(self.nodes))])
+            self.rests[key] = [values[f"rest{number}"] for number in range(len(self.nodes))]
+        return self.rests[key]
+
+    def force_commands(self, volts=None, meters=False):
+        """alter lines that hold every held node at the given voltages for the operating
+        point, or that hold nothing, and that start the charge meters or leave them out of
+        the run."""
+        commands = ["alter @vmeter_on[pwl] = [ 0 0 1e-12 1 ]" if meters
+                    else "alter @vmeter_on[pwl] = [ 0 0 1e-09 0 ]"]
+        if not self.held:
+            return commands
+        if volts is None:
+            return commands + ["alter @vforce_on[pwl] = [ 0 0 1e-09 0 ]"]
+        commands += [f"alter @vforce_on[pwl] = [ 0 1 {FORCE_RELEASE_PS * 1e-12:.6g} 0 ]"]
+        commands += [f"alter @vforce{number}[pwl] = [ 0 {value:.9g} 1e-09 {value:.9g} ]"
+                     for number, value in enumerate(volts)]
+        return commands
+
+    def quiet_commands(self, name, start, end):
+        """Measures of each inner node's movement between two times."""
+        commands = []
+        for number, node in enumerate(self.inner):
+            commands += [
+                f"meas tran {name}hi{number} max v(xdut.{node}) from={start:.12g} to={end:.12g}",
+                f"meas tran {name}lo{number} min v(xdut.{node}) from={start:.12g} to={end:.12g}"]
+        return commands
+
+    def node_moves(self, lines, name):
+        names = [f"{name}{kind}{number}" for number in range(len(self.inner))
+                 for kind in ("hi", "lo")]
+        values = parse_measures(lines, names)
+        return {node: values[f"{name}hi{number}"] - values[f"{name}lo{number}"]
+                for number, node in enumerate(self.inner)}
+
+    # leakage runs
+
+    def transient(self, vectors, edge_ramp, settle, load, step, lead):
         """One run: vectors[0] at DC, each later vector `lead` apart, then `settle` after the
         last edge, which is ramped."""
         minimum_ramp = 0.01e-9 / (SLEW_HIGH - SLEW_LOW)
-        lead = settle if lead is None else lead
         times = [lead * (k + 1) for k in range(len(vectors) - 1)]
         ramps = [minimum_ramp] * (len(vectors) - 2) + [edge_ramp]
         edge = times[-1]
-        # a stop time that is a whole number of maximum steps ends in "timestep too small",
-        # so it sits half a step off that grid
-        stop = math.ceil((edge + edge_ramp + settle) / STOP_GRID) * STOP_GRID + step / 2
-        commands = [f"alter cload = {load:.6g}"]
+        stop = stop_time(edge + edge_ramp + settle, step)
+        commands = [f"alter cload = {load:.6g}"] + self.force_commands()
         commands += pwl_commands(self.logic, vectors, times, ramps, self.vdd)
         self.session.run(commands)
-        return edge, self.tran(stop, step)
-
-    def tran(self, stop, step):
-        # ngspice 45 can still abort on the very last step, at the stop time itself; such a
-        # run is repeated a third of a step longer
-        for _ in range(STOP_TRIES):
-            lines = self.session.run([f"tran 1p {stop:.9g} 0 {step:.6g}"],
-                                     check_errors=False)
-            end_step = [float(match.group(1)) for match in
-                        (re.search(r"Timestep too small; time = (\S+?),", line) for line in lines)
-                        if match]
-            # ngspice prints that time to about six digits
-            if not end_step or abs(end_step[0] - stop) > max(1e-12, stop * 1e-5):
-                break
-            stop += step / 3
-        check_lines(lines)
-        return stop * (1 - 1e-7)
-
-    def arc_point(self, side, pin, out_edge, slew, load, settle, step):
-        logic, vdd, out = self.logic, self.vdd, self.output
-        path = logic.path_to(side["before"], side["state"])
-        after = dict(side["before"], **{pin: 1 - side["before"][pin]})
-        vectors = path + [after]
-        edge_ramp = slew / (SLEW_HIGH - SLEW_LOW)
-        pin_direction = side["pin_edge"]
-        back_edge = "fall" if out_edge == "rise" else "rise"
-        low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-        expected_end = vdd if out_edge == "rise" else 0.0
-
-        # a single vector starts from the operating point; a longer path moves inner nodes
-        lead = LEAD_NS * 1e-9 if len(path) > 1 else None
-        for _ in range(SETTLE_TRIES):
-            step = self.fixed_step or step
-            lead_used = lead or min(settle, LEAD_NS * 1e-9)
-            edge, stop = self.transient(vectors, edge_ramp, settle, load, step, lead_used)
-            after_edge = edge * (1 - 1e-6)
-            quiet = edge - lead_used / 2
-            commands = [
-                f"meas tran dly trig v({net(pin)}) val={vdd / 2:.6g} {pin_direction}=1 "
-                f"td={after_edge:.9g} targ v({out}) val={vdd / 2:.6g} {out_edge}=1 td={after_edge:.9g}",
-                f"meas tran tfirst when v({out})={low * vdd:.6g} {out_edge}=LAST td={after_edge:.9g}",
-                f"meas tran tsecond when v({out})={high * vdd:.6g} {out_edge}=1 td={after_edge:.9g}",
-                f"meas tran tback when v({out})={vdd / 2:.6g} {back_edge}=1 td={after_edge:.9g}",
-                f"meas tran qsupply integ i(vpwr) from={edge:.9g} to={stop:.9g}",
-                f"meas tran qpin integ i(vin_{net(pin)}) from={edge:.9g} to={stop:.9g}",
-                f"meas tran vpremin min v({out}) from={quiet:.9g} to={edge:.9g}",
-                f"meas tran vpremax max v({out}) from={quiet:.9g} to={edge:.9g}",
-                f"meas tran vend find v({out}) at={stop:.9g}",
-            ]
-            lines = self.session.run(commands, check_errors=False)
-            values = parse_measures(lines, ["vpremin", "vpremax", "vend"])
-
-            # the output must sit at its rail through the second half of the lead
-            start_level = vdd - expected_end
-            if max(abs(values["vpremin"] - start_level),
-                   abs(values["vpremax"] - start_level)) > LEVEL_MARGIN * vdd:
-                if lead is None:
-                    settle *= 2
-                else:
-                    lead *= 2
-                continue
-            if abs(values["vend"] - expected_end) > LEVEL_MARGIN * vdd:
-                settle *= 2
-                continue
-
-            # An output that comes back through 50 % has no single delay. One that only
-            # glitches through its first slew threshold (a fast input couples into it)
-            # is timed from the last crossing of that threshold.
-            if any(re.match(r"^\s*tback\s*=", line) for line in lines):
-                raise CharError(f"{self.cell} {pin} {out_edge}: the output turns back through "
-                                f"{vdd / 2:.3g} V (slew {slew:.3g}, load {load:.3g})")
-            values = parse_measures(lines, ["dly", "tfirst", "tsecond", "qsupply", "qpin"])
-            transition = values["tsecond"] - values["tfirst"]
-            wanted = min(MAX_STEP_PS * 1e-12,
-                         max(MIN_STEP_PS * 1e-12, transition / STEPS_PER_TRANSITION))
-            if not self.fixed_step and step > wanted * 1.001:
-                step = wanted
-                continue
-            return {
-                "delay": values["dly"],
-                "transition": transition,
-                "supply_charge": -values["qsupply"],
-                "pin_charge": abs(values["qpin"]),
-                "window": stop - edge,
-                "step": step,
-            }, settle
-        raise CharError(f"{self.cell} {pin} {out_edge}: no settled run with a fitting step "
-                        f"in {SETTLE_TRIES} tries (slew {slew:.3g}, load {load:.3g})")
+        return edge, self.session.tran(stop, step)
 
     def leakage(self):
         states = []
@@ -403,7 +410,7 @@ class Characteriser:
                 hold = LEAK_HOLD_MS * 1e-3
                 vectors = path + [dict(vector)]
                 edge, stop = self.transient(vectors, 0.01e-9, hold, 0.0005e-12,
-                                            hold / 100, LEAD_NS * 1e-9)
+                                            hold / 100, LEAK_LEAD_NS * 1e-9)
                 commands = [
                     f"meas tran ileak avg i(vpwr) from={edge + hold * 0.9:.9g} to={stop:.9g}",
                     f"meas tran vout find v({self.output}) at={stop:.9g}",
@@ -422,6 +429,211 @@ class Characteriser:
                                "state": state, "power": -values["ileak"] * self.vdd})
         return states
 
+    # arc runs
+
+    def group_point(self, group, slew, load, settles, steps):
+        """One run through the edges of a group of arcs at one grid point. The first edge
+        follows the path to its side state; a second edge is the return of the first pin.
+        settles and steps are each arc's own; the run takes the finest step. A second edge
+        whose nodes do not start within 1 % of the supply of where its own run would start
+        gives None, and must be run alone."""
+        logic, vdd, out = self.logic, self.vdd, self.output
+        first = group[0]["side"]
+        volts = self.start_state(logic.path_to(first["before"], first["state"]),
+                                 first["out_before"])
+        vectors = [first["before"]]
+        for item in group:
+            vectors.append(dict(vectors[-1], **{item["pin"]: 1 - vectors[-1][item["pin"]]}))
+        edge_ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        ramps = [edge_ramp] * len(group)
+        settles, steps = list(settles), list(steps)
+        waits = [0.0] * len(group)
+        rests = [None] + [self.resting(item["side"]) for item in group[1:]]
+
+        for _ in range(SETTLE_TRIES):
+            step = self.fixed_step or min(steps)
+            waits[0] = FIRST_EVENT_NS * 1e-9
+
+            # times of every edge, and of each arc's window
+            befores = [waits[0]] + [settle + wait for settle, wait in zip(settles, waits[1:])]
+            edges, clock = [], 0.0
+            for before, ramp in zip(befores, ramps):
+                clock += before
+                edges.append(clock)
+                clock += ramp
+            ends = [edge + edge_ramp + settle for edge, settle in zip(edges, settles)]
+            stop = stop_time(ends[-1], step)
+
+            commands = [f"alter cload = {load:.6g}"] + self.force_commands(volts, meters=True)
+            commands += pwl_commands(logic, vectors, edges, ramps, vdd)
+            self.session.run(commands)
+            stop = self.session.tran(stop, step)
+            ends[-1] = stop
+
+            retry = False
+            results = []
+            for number, item in enumerate(group):
+                pin, out_edge = net(item["pin"]), item["out_edge"]
+                edge, end, before = edges[number], ends[number], befores[number]
+                after_edge = edge * (1 - 1e-6)
+                quiet = edge - before / 2
+                low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+                back = "fall" if out_edge == "rise" else "rise"
+                pin_edge = item["side"]["pin_edge"]
+                commands = [
+                    f"meas tran dly trig v({pin}) val={vdd / 2:.6g} {pin_edge}=1 "
+                    f"td={after_edge:.9g} targ v({out}) val={vdd / 2:.6g} {out_edge}=1 "
+                    f"td={after_edge:.9g}",
+                    f"meas tran tfirst when v({out})={low * vdd:.6g} {out_edge}=LAST "
+                    f"td={after_edge:.9g} to={end:.12g}",
+                    f"meas tran tsecond when v({out})={high * vdd:.6g} {out_edge}=1 "
+                    f"td={after_edge:.9g}",
+                    f"meas tran tback when v({out})={vdd / 2:.6g} {back}=1 td={after_edge:.9g} "
+                    f"to={end:.12g}",
+                    f"meas tran supplyat find v(meter_supply) at={edge:.12g}",
+                    f"meas tran supplyend find v(meter_supply) at={end:.12g}",
+                    f"meas tran pinat find v(meter_{pin}) at={edge:.12g}",
+                    f"meas tran pinend find v(meter_{pin}) at={end:.12g}",
+                    f"meas tran vpremin min v({out}) from={quiet:.12g} to={edge:.12g}",
+                    f"meas tran vpremax max v({out}) from={quiet:.12g} to={edge:.12g}",
+                    f"meas tran vend find v({out}) at={end:.12g}",
+                    f"meas tran vstart find v({out}) at={edge:.12g}",
+                ]
+                if number:
+                    commands += self.quiet_commands("n", quiet, edge)
+                    commands += [f"meas tran rest{k} find v({node}) at={edge:.12g}"
+                                 for k, node in enumerate(self.nodes)]
+                lines = self.session.run(commands, check_errors=False)
+                values = parse_measures(lines, ["vpremin", "vpremax", "vend"])
+                moves = self.node_moves(lines, "n") if number else {}
+                if number:
+                    found = parse_measures(lines, [f"rest{k}" for k in range(len(self.nodes))])
+                    if not starts_alike([found[f"rest{k}"] for k in range(len(self.nodes))],
+                                        rests[number], vdd):
+                        results.append(None)
+                        continue
+                expected_end = vdd if out_edge == "rise" else 0.0
+                start_level = vdd - expected_end
+
+                # the output at its rail and the inner nodes quiet before the edge
+                if max(abs(values["vpremin"] - start_level),
+                       abs(values["vpremax"] - start_level)) > LEVEL_MARGIN * vdd \
+                        or not nodes_quiet(moves, before / 2, vdd):
+                    if not number:
+                        raise CharError(f"{self.cell}: output not at its rail at the start "
+                                        f"from {vectors[0]}")
+                    waits[number] = max(2 * waits[number], RETURN_WAIT_NS * 1e-9)
+                    retry = True
+                    continue
+                if abs(values["vend"] - expected_end) > LEVEL_MARGIN * vdd:
+                    settles[number] *= 2
+                    retry = True
+                    continue
+
+                # An output that comes back through 50 % has no single delay. One that only
+                # glitches through its first slew threshold (a fast input couples into it)
+                # is timed from the last crossing of that threshold.
+                if any(re.match(r"^\s*tback\s*=", line) for line in lines):
+                    raise CharError(f"{self.cell} {item['pin']} {out_edge}: the output turns "
+                                    f"back through {vdd / 2:.3g} V (slew {slew:.3g}, "
+                                    f"load {load:.3g})")
+                values.update(parse_measures(lines, ["dly", "tfirst", "tsecond", "supplyat",
+                                                     "supplyend", "pinat", "pinend", "vstart"]))
+                if not edge < values["tfirst"] < values["tsecond"] < end:
+                    raise CharError(f"{self.cell} {item['pin']} {out_edge}: output edge "
+                                    f"outside its window (slew {slew:.3g}, load {load:.3g})")
+                transition = values["tsecond"] - values["tfirst"]
+                if not self.fixed_step and step > clamp_step(transition) * 1.001:
+                    steps[number] = clamp_step(transition)
+                    retry = True
+                    continue
+                results.append({
+                    "delay": values["dly"],
+                    "transition": transition,
+                    "supply_charge": values["supplyat"] - values["supplyend"],
+                    "pin_charge": abs(values["pinend"] - values["pinat"]),
+                    "swing": values["vend"] - values["vstart"],
+                    "window": end - edge,
+                    "step": step,
+                })
+            if not retry:
+                return results, settles
+        names = " and ".join(f"{item['pin']} {item['out_edge']}" for item in group)
+        raise CharError(f"{self.cell} {names}: no settled run with a fitting step "
+                        f"in {SETTLE_TRIES} tries (slew {slew:.3g}, load {load:.3g})")
+
+    def sweep(self, group, slews, loads, leakage, points):
+        """Every table of each arc of a group over the grid, or over the given points."""
+        rows, columns = len(slews), len(loads)
+        tables = [{key: [[None] * columns for _ in range(rows)]
+                   for key in ("delay", "transition", "energy", "pin_charge", "step_ps")}
+                  for _ in group]
+        leaks = []
+        for item in group:
+            side = item["side"]
+            after = dict(side["before"], **{item["pin"]: 1 - side["before"][item["pin"]]})
+            leak = next((s["power"] for s in leakage if s["vector"] == after
+                         and s["state"] == side["after_state"]), None)
+            if leak is None:
+                raise CharError(f"no leakage state for {after}")
+            leaks.append(leak)
+        first_settles = [FIRST_SETTLE_NS * 1e-9] * len(group)
+        first_steps = [MAX_STEP_PS * 1e-12] * len(group)
+        paired = len(group) > 1
+        for i, slew_ns in enumerate(slews):
+            settles, steps = list(first_settles), list(first_steps)
+            for j, load_pf in enumerate(loads):
+                if points is not None and (i, j) not in points:
+                    continue
+                slew, load = slew_ns * 1e-9, load_pf * 1e-12
+                if paired:
+                    results, used = self.group_point(group, slew, load, settles, steps)
+                else:
+                    results, used = [], []
+                    for number, item in enumerate(group):
+                        alone, settled = self.group_point([item], slew, load,
+                                                          [settles[number]], [steps[number]])
+                        results += alone
+                        used += settled
+                if paired and results[1] is None:
+                    paired = False
+                    alone, settled = self.group_point([group[1]], slew, load, [settles[1]],
+                                                      [steps[1]])
+                    results[1], used[1] = alone[0], settled[0]
+                for number, (item, result) in enumerate(zip(group, results)):
+                    delay, transition = result["delay"], result["transition"]
+                    if j == 0:
+                        first_settles[number] = max(used[number], 4 * (delay + transition))
+                        first_steps[number] = clamp_step(transition)
+                    energy = result["supply_charge"] * self.vdd \
+                        - leaks[number] * result["window"]
+                    # what the supply put on the load, C_load * VDD^2 once the output has
+                    # settled, and a little less within 1 % of the rail
+                    if item["out_edge"] == "rise":
+                        energy -= load * self.vdd * result["swing"]
+                    table = tables[number]
+                    table["delay"][i][j] = delay * 1e9
+                    table["transition"][i][j] = transition * 1e9
+                    table["energy"][i][j] = energy * 1e12
+                    table["pin_charge"][i][j] = result["pin_charge"]
+                    table["step_ps"][i][j] = result["step"] * 1e12
+                    steps[number] = clamp_step(transition)
+                    if j + 1 < columns:
+                        settles[number] = next_settle(delay + transition, load_pf, loads[j + 1])
+        return tables
+
+    def screen(self, planned, slews, loads, leakage):
+        """The side states worth a whole grid: those slowest at one of the table's four
+        corner points."""
+        corners = {(0, 0), (0, len(loads) - 1), (len(slews) - 1, 0),
+                   (len(slews) - 1, len(loads) - 1)}
+        delays = []
+        for side in planned["sides"]:
+            item = {"pin": planned["pin"], "out_edge": planned["out_edge"], "side": side}
+            table = self.sweep([item], slews, loads, leakage, corners)[0]["delay"]
+            delays.append({(i, j): table[i][j] for i, j in corners})
+        return [planned["sides"][k] for k in slowest_sides(delays)]
+
     # clear pin checks
 
     def levels_through(self, start, state, events):
@@ -435,101 +647,94 @@ class Characteriser:
             levels.append(output)
         return levels
 
-    def event_run(self, path, events, load, step, settle, before, direction=None, origin=None,
-                  between=False):
+    def event_run(self, path, events, load, step, settle, before, direction=None,
+                  origin=None, between=False):
         """One run from the end of path, then events (pin, time of its 50 % crossing, slew)
         that each turn their pin over. Times are from the first event."""
         inputs, vdd, out = self.logic.inputs, self.vdd, self.output
-        minimum_ramp = 0.01e-9 / (SLEW_HIGH - SLEW_LOW)
+        volts = self.start_state(path, before)
         ramps = [slew / (SLEW_HIGH - SLEW_LOW) for _, _, slew in events]
         starts = [time - ramp / 2 for (_, time, _), ramp in zip(events, ramps)]
-        lead = LEAD_NS * 1e-9 if len(path) > 1 else FIRST_EVENT_NS * 1e-9
-        for _ in range(SETTLE_TRIES):
-            first = lead * len(path)
-            zero = first - min(starts)
-            last = zero + max(start + ramp for start, ramp in zip(starts, ramps))
-            stop = math.ceil((last + settle) / STOP_GRID) * STOP_GRID + step / 2
+        first = FIRST_EVENT_NS * 1e-9
+        zero = first - min(starts)
+        last = zero + max(begin + ramp for begin, ramp in zip(starts, ramps))
+        stop = stop_time(last + settle, step)
 
-            # inputs
-            commands = [f"alter cload = {load:.6g}"]
-            for pin in inputs:
-                level = path[0][pin]
-                track = [(0.0, level)]
-                for k in range(1, len(path)):
-                    if path[k][pin] != level:
-                        track += [(k * lead, level), (k * lead + minimum_ramp, path[k][pin])]
-                        level = path[k][pin]
-                for (name, _, _), start, ramp in sorted(zip(events, starts, ramps),
-                                                        key=lambda event: event[1]):
-                    if name != pin:
-                        continue
-                    start += zero
-                    if start < track[-1][0] - 1e-15:
-                        raise CharError(f"{self.cell}: edges of {pin} overlap")
-                    if start > track[-1][0] + 1e-15:
-                        track.append((start, level))
-                    level = 1 - level
-                    track.append((start + ramp, level))
-                if len(track) == 1:
-                    track.append((1e-9, level))
-                values = " ".join(f"{time:.12g} {vdd * value:.6g}" for time, value in track)
-                commands.append(f"alter @vin_{net(pin)}[pwl] = [ {values} ]")
-            self.session.run(commands)
-            stop = self.tran(stop, step)
+        # inputs
+        commands = [f"alter cload = {load:.6g}"] + self.force_commands(volts)
+        for pin in inputs:
+            level = path[-1][pin]
+            track = [(0.0, level)]
+            for (name, _, _), begin, ramp in sorted(zip(events, starts, ramps),
+                                                    key=lambda event: event[1]):
+                if name != pin:
+                    continue
+                begin += zero
+                if begin < track[-1][0] - 1e-15:
+                    raise CharError(f"{self.cell}: edges of {pin} overlap")
+                if begin > track[-1][0] + 1e-15:
+                    track.append((begin, level))
+                level = 1 - level
+                track.append((begin + ramp, level))
+            if len(track) == 1:
+                track.append((1e-9, level))
+            values = " ".join(f"{time:.12g} {vdd * value:.6g}" for time, value in track)
+            commands.append(f"alter @vin_{net(pin)}[pwl] = [ {values} ]")
+        self.session.run(commands)
+        stop = self.session.tran(stop, step)
 
-            # output
-            quiet = first - lead / 2 if len(path) > 1 else 0.0
-            commands = [
-                f"meas tran vpremin min v({out}) from={quiet:.12g} to={first:.12g}",
-                f"meas tran vpremax max v({out}) from={quiet:.12g} to={first:.12g}",
-                f"meas tran vend find v({out}) at={stop:.12g}",
-                f"meas tran vtop max v({out}) from={first:.12g} to={stop:.12g}",
-                f"meas tran vbottom min v({out}) from={first:.12g} to={stop:.12g}",
+        # output
+        quiet = first / 2
+        commands = [
+            f"meas tran vpremin min v({out}) from={quiet:.12g} to={first:.12g}",
+            f"meas tran vpremax max v({out}) from={quiet:.12g} to={first:.12g}",
+            f"meas tran vend find v({out}) at={stop:.12g}",
+            f"meas tran vtop max v({out}) from={first:.12g} to={stop:.12g}",
+            f"meas tran vbottom min v({out}) from={first:.12g} to={stop:.12g}",
+        ]
+        if direction:
+            marks = (SLEW_LOW, SLEW_HIGH) if direction == "rise" else (SLEW_HIGH, SLEW_LOW)
+            commands += [
+                f"meas tran tcross when v({out})={vdd / 2:.6g} {direction}=1 td={first:.12g}",
+                f"meas tran tfirst when v({out})={marks[0] * vdd:.6g} {direction}=1 "
+                f"td={first:.12g}",
+                f"meas tran tsecond when v({out})={marks[1] * vdd:.6g} {direction}=1 "
+                f"td={first:.12g}",
             ]
-            if direction:
-                marks = (SLEW_LOW, SLEW_HIGH) if direction == "rise" else (SLEW_HIGH, SLEW_LOW)
-                commands += [
-                    f"meas tran tcross when v({out})={vdd / 2:.6g} {direction}=1 td={first:.12g}",
-                    f"meas tran tfirst when v({out})={marks[0] * vdd:.6g} {direction}=1 "
-                    f"td={first:.12g}",
-                    f"meas tran tsecond when v({out})={marks[1] * vdd:.6g} {direction}=1 "
-                    f"td={first:.12g}",
-                ]
-            if between:
-                second = zero + sorted(starts)[1]
-                commands.append(f"meas tran vbetween find v({out}) at={second:.12g}")
-            lines = self.session.run(commands, check_errors=False)
-            values = parse_measures(lines, ["vpremin", "vpremax", "vend", "vtop", "vbottom"]
-                                    + ["vbetween"] * between)
-            values.update(read_measures(lines, ["tcross", "tfirst", "tsecond"]))
-            if max(abs(values["vpremin"] - vdd * before),
-                   abs(values["vpremax"] - vdd * before)) > LEVEL_MARGIN * vdd:
-                if len(path) == 1:
-                    raise CharError(f"{self.cell}: output not at {before} at the first edge "
-                                    f"from {path[0]}")
-                lead *= 2
-                continue
-            crossing = values.get("tcross")
-            delay = None
-            if origin is not None and crossing is not None:
-                delay = crossing - (zero + events[origin][1])
-            transition = None
-            if "tfirst" in values and "tsecond" in values:
-                transition = abs(values["tsecond"] - values["tfirst"])
-            stray = values["vtop"] / vdd if before == 0 else 1 - values["vbottom"] / vdd
-            return {"final": values["vend"], "delay": delay, "stray": stray,
-                    "transition": transition, "between": values.get("vbetween")}
-        raise CharError(f"{self.cell}: output not settled before the first edge "
-                        f"in {SETTLE_TRIES} tries")
+        if between:
+            second = zero + sorted(starts)[1]
+            commands.append(f"meas tran vbetween find v({out}) at={second:.12g}")
+        lines = self.session.run(commands, check_errors=False)
+        values = parse_measures(lines, ["vpremin", "vpremax", "vend", "vtop", "vbottom"]
+                                + ["vbetween"] * between)
+        values.update(read_measures(lines, ["tcross", "tfirst", "tsecond"]))
+        if max(abs(values["vpremin"] - vdd * before),
+               abs(values["vpremax"] - vdd * before)) > LEVEL_MARGIN * vdd:
+            raise CharError(f"{self.cell}: output not at {before} at the first edge "
+                            f"from {path[-1]}")
+        crossing = values.get("tcross")
+        delay = None
+        if origin is not None and crossing is not None:
+            delay = crossing - (zero + events[origin][1])
+        transition = None
+        if "tfirst" in values and "tsecond" in values:
+            transition = abs(values["tsecond"] - values["tfirst"])
+        stray = values["vtop"] / vdd if before == 0 else 1 - values["vbottom"] / vdd
+        return {"final": values["vend"], "delay": delay, "stray": stray,
+                "transition": transition, "between": values.get("vbetween")}
 
-    def least_time(self, start, state, events, load, floor=None):
+    def least_time(self, start, state, events, load, floor=None, near=None):
         """The least gap in events(gap) at which the cell ends as with the edges far apart,
         pushed out or disturbed by at most DEGRADE. Without a floor the two edges swap
-        places below zero, and the two orders must end differently."""
+        places below zero, and the two orders must end differently. near is what the
+        neighbouring table point found; the search then starts from its value and step.
+        Returns the gap and what the next point can start from."""
         logic, vdd = self.logic, self.vdd
         path = logic.path_to(start, state)
         ramps = sum(slew for _, _, slew in events(0.0)) / (SLEW_HIGH - SLEW_LOW)
         far = ramps + FAR_NS * 1e-9
+        if near:
+            far = max(far, near["far"])
         due = self.levels_through(start, state, events(far))
         expected = due[-1]
         if floor is None and self.levels_through(start, state, events(-far))[-1] == expected:
@@ -538,12 +743,12 @@ class Characteriser:
         direction = None
         if origin is not None:
             direction = "rise" if due[origin + 1] else "fall"
-        step = MAX_STEP_PS * 1e-12
+        step = near["step"] if near else MAX_STEP_PS * 1e-12
 
         # far apart, both ways round, until settled and at a step that fits
         for _ in range(SETTLE_TRIES):
             runs, settled = [], True
-            for gap in [far] if floor is not None else [far, -far]:
+            for gap in [far] if floor is not None or near else [far, -far]:
                 levels = self.levels_through(start, state, events(gap))
                 moved = next((k for k in (0, 1) if levels[k + 1] != levels[k]), None)
                 own = None if moved is None else "rise" if levels[moved + 1] else "fall"
@@ -557,7 +762,7 @@ class Characteriser:
                 continue
             wanted = fitting_step([run["transition"] for run in runs])
             if step > wanted * 1.001:
-                step = wanted
+                step = wanted * STEP_SHORTFALL
                 continue
             break
         else:
@@ -567,18 +772,50 @@ class Characteriser:
         reference = runs[0]
         if direction and reference["delay"] is None:
             raise CharError(f"{self.cell}: no output crossing with edges {events(far)}")
+        passed, far_margin = race_margin(reference, reference, expected, vdd)
+        if not passed:
+            raise CharError(f"{self.cell}: edges far apart fail their own test")
+        settle = far
+        if reference["delay"] is not None:
+            settle = min(far, PROBE_FACTOR * ((1 + DEGRADE) * reference["delay"]
+                                              + 2 * (reference["transition"] or 0.0)))
 
-        def passes(gap):
-            run = self.event_run(path, events(gap), load, step, far, due[0], direction, origin)
-            return race_passes(reference, run, expected, vdd)
+        def evaluate(gap, long=False):
+            run = self.event_run(path, events(gap), load, step, far if long else settle,
+                                 due[0], direction, origin)
+            return race_margin(reference, run, expected, vdd)
 
-        if floor is None:
-            return least_passing(passes, -far, far, RACE_RESOLUTION_PS * 1e-12)
-        if passes(floor):
-            return floor
-        return least_passing(passes, floor, far, RACE_RESOLUTION_PS * 1e-12)
+        # a bracket, from the neighbour's value or from the far edges
+        low_limit = -far if floor is None else floor
+        if near:
+            resolution = max(RACE_RESOLUTION_PS * 1e-12, RACE_SHARE * abs(near["value"]))
+            width = max(NEAR_MIN_NS * 1e-9, NEAR_SHARE * abs(near["value"]))
+            low, high, low_margin, high_margin = bracket(
+                evaluate, near["value"], width, low_limit, far, far_margin, floor is None)
+        else:
+            resolution = RACE_RESOLUTION_PS * 1e-12
+            low, high, low_margin, high_margin = low_limit, far, None, far_margin
+            if floor is not None:
+                low = None
+        if low is None:
+            passed, margin = evaluate(floor, long=True)
+            if passed:
+                return floor, {"value": floor, "step": step, "far": far}
+            low, low_margin = floor, margin
+            if high <= floor:
+                high, high_margin = far, far_margin
 
-    def recovery_removal(self, race, kind, related_slew, pin_slew, load):
+        # the least passing gap, checked once with the full settling time
+        found = least_by_margin(evaluate, low, high, low_margin, high_margin, resolution,
+                                far_margin)
+        if settle < far:
+            passed, margin = evaluate(found, long=True)
+            if not passed:
+                found = least_by_margin(lambda gap: evaluate(gap, long=True), found, far,
+                                        margin, far_margin, resolution, far_margin)
+        return found, {"value": found, "step": step, "far": far}
+
+    def recovery_removal(self, race, kind, related_slew, pin_slew, load, near=None):
         """Recovery: the release comes first and the related edge must wait. Removal: the
         related edge comes first and the release must wait."""
         release = (self.spec["clear"], pin_slew)
@@ -587,9 +824,9 @@ class Characteriser:
 
         def events(gap):
             return [(first[0], 0.0, first[1]), (second[0], gap, second[1])]
-        return self.least_time(race["start"], 0, events, load)
+        return self.least_time(race["start"], 0, events, load, near=near)
 
-    def pulse_width(self, vector, state, slew, load):
+    def pulse_width(self, vector, state, slew, load, near=None):
         """An active pulse of the clear pin from a held state. It is never given as shorter
         than one full edge of that slew."""
         pin = self.spec["clear"]
@@ -597,7 +834,7 @@ class Characteriser:
         def events(width):
             return [(pin, 0.0, slew), (pin, width, slew)]
         return self.least_time(vector, state, events, load,
-                               floor=slew / (SLEW_HIGH - SLEW_LOW))
+                               floor=slew / (SLEW_HIGH - SLEW_LOW), near=near)
 
     def clear_checks(self, slews, loads):
         pin, logic = self.spec["clear"], self.logic
@@ -607,16 +844,24 @@ class Characteriser:
         load = loads[0] * 1e-12
         checks = []
 
-        # recovery and removal against each related edge
+        # recovery and removal against each related edge, each point from its neighbour
         grouped = {}
         for race in logic.races(pin):
             grouped.setdefault((race["related"], race["related_edge"]), []).append(race)
         for (related, related_edge), races in grouped.items():
             for kind in ("recovery", "removal"):
-                tables = [[[self.recovery_removal(race, kind, related_slew * 1e-9,
-                                                  pin_slew * 1e-9, load) * 1e9
-                            for pin_slew in check_slews] for related_slew in check_slews]
-                          for race in races]
+                tables = []
+                for race in races:
+                    table, found = [], {}
+                    for i, related_slew in enumerate(check_slews):
+                        row = []
+                        for j, pin_slew in enumerate(check_slews):
+                            near = found.get((i, j - 1)) if j else found.get((i - 1, j))
+                            value, found[i, j] = self.recovery_removal(
+                                race, kind, related_slew * 1e-9, pin_slew * 1e-9, load, near)
+                            row.append(value * 1e9)
+                        table.append(row)
+                    tables.append(table)
                 checks.append({"kind": kind, "pin": pin, "related": related,
                                "related_edge": related_edge, "pin_edge": release_edge,
                                "slews_ns": check_slews, "values": greatest(tables),
@@ -627,8 +872,13 @@ class Characteriser:
         # pulse width of the active level
         sides = logic.pulse_sides(pin)
         if sides:
-            widths = [[self.pulse_width(vector, state, slew * 1e-9, load) * 1e9
-                       for slew in check_slews] for vector, state in sides]
+            widths = []
+            for vector, state in sides:
+                row, near = [], None
+                for slew in check_slews:
+                    value, near = self.pulse_width(vector, state, slew * 1e-9, load, near)
+                    row.append(value * 1e9)
+                widths.append(row)
             checks.append({"kind": "min_pulse_width", "pin": pin, "related": pin,
                            "pin_edge": "fall" if active == 0 else "rise",
                            "slews_ns": check_slews, "values": greatest(widths),
@@ -641,90 +891,69 @@ class Characteriser:
     def run(self, grid, points=None):
         slews, loads = grid
         leakage = self.leakage()
+        planned = plan_arcs(self.logic, self.spec["arcs"])
+        sides = []
+        for arc in planned:
+            kept = arc["sides"]
+            if len(kept) > 1 and points is None:
+                kept = self.screen(arc, slews, loads, leakage)
+            sides.append(kept)
+
+        swept = {}
+        for group in pair_arcs(planned, sides):
+            items = [{"pin": planned[number]["pin"], "out_edge": planned[number]["out_edge"],
+                      "side": side} for number, side in group]
+            for (number, side), tables in zip(group, self.sweep(items, slews, loads,
+                                                                leakage, points)):
+                swept.setdefault(number, []).append(tables)
+
         arcs = []
-        for planned in plan_arcs(self.logic, self.spec["arcs"]):
-            per_side = []
-            for side in planned["sides"]:
-                per_side.append(self.sweep(planned, side, slews, loads, leakage, points))
-            kept = keep_slowest(per_side)
-            arcs.append({"pin": planned["pin"], "when": planned["when"],
-                         "out_edge": planned["out_edge"], "sense": planned["sense"],
-                         "pin_edge": planned["sides"][0]["pin_edge"],
+        for number, arc in enumerate(planned):
+            arcs.append({"pin": arc["pin"], "when": arc["when"], "out_edge": arc["out_edge"],
+                         "sense": arc["sense"], "pin_edge": arc["sides"][0]["pin_edge"],
                          "sides": [when_text(s["before"], [p for p in self.logic.inputs
-                                                         if p != planned["pin"]])
-                                   for s in planned["sides"]],
-                         **kept})
+                                                         if p != arc["pin"]])
+                                   for s in sides[number]],
+                         **keep_slowest(swept[number])})
         result = {"leakage": leakage, "arcs": arcs}
         if self.spec.get("clear") and points is None:
             result["constraints"] = self.clear_checks(slews, loads)
         return result
 
-    def sweep(self, planned, side, slews, loads, leakage, points):
-        rows, columns = len(slews), len(loads)
-        tables = {key: [[None] * columns for _ in range(rows)]
-                  for key in ("delay", "transition", "energy", "pin_charge", "step_ps")}
-        after = dict(side["before"], **{planned["pin"]: 1 - side["before"][planned["pin"]]})
-        leak_after = next((s["power"] for s in leakage if s["vector"] == after
-                           and s["state"] == side["after_state"]), None)
-        if leak_after is None:
-            raise CharError(f"no leakage state for {after}")
-        first_settle = FIRST_SETTLE_NS * 1e-9
-        first_step = MAX_STEP_PS * 1e-12
-        for i, slew_ns in enumerate(slews):
-            settle = first_settle
-            step = first_step
-            for j, load_pf in enumerate(loads):
-                if points is not None and (i, j) not in points:
-                    continue
-                slew, load = slew_ns * 1e-9, load_pf * 1e-12
-                result, used = self.arc_point(side, planned["pin"], planned["out_edge"],
-                                              slew, load, settle, step)
-                if j == 0:
-                    first_settle = max(used, 4 * (result["delay"] + result["transition"]))
-                    first_step = min(MAX_STEP_PS * 1e-12, max(
-                        MIN_STEP_PS * 1e-12, result["transition"] / STEPS_PER_TRANSITION))
-                energy = result["supply_charge"] * self.vdd - leak_after * result["window"]
-                if planned["out_edge"] == "rise":
-                    energy -= load * self.vdd ** 2
-                tables["delay"][i][j] = result["delay"] * 1e9
-                tables["transition"][i][j] = result["transition"] * 1e9
-                tables["energy"][i][j] = energy * 1e12
-                tables["pin_charge"][i][j] = result["pin_charge"]
-                tables["step_ps"][i][j] = result["step"] * 1e12
-                step = min(MAX_STEP_PS * 1e-12,
-                           max(MIN_STEP_PS * 1e-12, result["transition"] / STEPS_PER_TRANSITION))
-                if j + 1 < columns:
-                    grow = loads[j + 1] / load_pf
-                    settle = max(0.2e-9, 4 * (result["delay"] + result["transition"]) * grow)
-        return tables
-
     def close(self):
-        self.session.close()
+        """Ends the session and gives its run count and time points."""
+        try:
+            counts = {"transients": self.session.transients,
+                      "time_points": self.session.time_points()}
+        finally:
+            self.session.close()
+        return counts
 
 
-def read_measures(lines, names):
-    """The named measures that ngspice printed. One it could not make is left out."""
-    values = {}
-    for line in lines:
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1).lower() in names:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError as error:
-                raise CharError(f"garbled measure line: '{line.strip()}'") from error
-            if not math.isfinite(values[match.group(1).lower()]):
-                raise CharError(f"measure line is not a number: '{line.strip()}'")
-    return values
+def path_key(path):
+    return tuple(tuple(sorted(vector.items())) for vector in path)
+
+
+def race_margin(reference, run, expected, vdd):
+    """Whether a run passes against the reference run, whose edges are far apart, and by
+    how much: its delay over the reference's less 1 + DEGRADE, or where the output must
+    stand its stray less the reference's and DEGRADE. A run that ends at the wrong level,
+    or misses its crossing, fails with no margin."""
+    if abs(run["final"] - expected * vdd) > FINAL_MARGIN * vdd:
+        return False, None
+    if reference["delay"] is not None:
+        if run["delay"] is None:
+            return False, None
+        margin = run["delay"] / reference["delay"] - (1 + DEGRADE)
+    else:
+        margin = run["stray"] - reference["stray"] - DEGRADE
+    return margin <= 0, margin
 
 
 def race_passes(reference, run, expected, vdd):
     """Whether a run ends at the expected level and is pushed out or disturbed by at most
     DEGRADE against the reference run, whose edges are far apart."""
-    if abs(run["final"] - expected * vdd) > FINAL_MARGIN * vdd:
-        return False
-    if reference["delay"] is not None:
-        return run["delay"] is not None and run["delay"] <= (1 + DEGRADE) * reference["delay"]
-    return run["stray"] <= reference["stray"] + DEGRADE
+    return race_margin(reference, run, expected, vdd)[0]
 
 
 def settled_at(run, levels, vdd):
@@ -738,45 +967,7 @@ def fitting_step(transitions):
     found = [transition for transition in transitions if transition]
     if not found:
         return MAX_STEP_PS * 1e-12
-    return min(MAX_STEP_PS * 1e-12, max(MIN_STEP_PS * 1e-12, min(found) / STEPS_PER_TRANSITION))
-
-
-def least_passing(passes, low, high, resolution):
-    """The least value above low at which passes() holds, to within resolution. passes(high)
-    is known to hold and passes(low) not to."""
-    if not resolution > 0 or not low < high:
-        raise CharError(f"no interval to search between {low:.4g} and {high:.4g}")
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
-def greatest(tables):
-    """Point by point, the greatest of several equal-shaped tables (lists or lists of lists)."""
-    if not tables:
-        raise CharError("no side state to take a constraint from")
-    first = tables[0]
-    if any(isinstance(row, list) for row in first):
-        if any(len(table) != len(first) for table in tables):
-            raise CharError("side states have unequal constraint tables")
-        return [greatest([table[i] for table in tables]) for i in range(len(first))]
-    if any(len(table) != len(first) or any(isinstance(value, list) for value in table)
-           for table in tables):
-        raise CharError("side states have unequal constraint tables")
-    return [max(values) for values in zip(*tables)]
-
-
-def parse_measures(lines, names):
-    values = read_measures(lines, names)
-    missing = [name for name in names if name not in values]
-    if missing:
-        failed = [line.strip() for line in lines if re.search(r"error|fail", line, re.I)]
-        raise CharError(f"measure lines missing for {missing}: " + " | ".join(failed[:3]))
-    return values
+    return clamp_step(min(found))
 
 
 def pin_capacitance(arcs, logic, vdd):
@@ -818,8 +1009,10 @@ def characterise(cell, corner_name, out, netlist=None, points=None, fixed_step_p
     runner = Characteriser(cell, spec, corner, netlist, workdir, fixed_step_ps, binary)
     try:
         result = runner.run(grid, points)
-    finally:
-        runner.close()
+    except BaseException:
+        runner.session.close()
+        raise
+    session = runner.close()
     if points is None:
         result["capacitance"] = pin_capacitance(result["arcs"], runner.logic, runner.vdd)
     result.update({
@@ -828,6 +1021,7 @@ def characterise(cell, corner_name, out, netlist=None, points=None, fixed_step_p
         "loads_pf": grid[1], "fixed_step_ps": fixed_step_ps,
         "netlist": str(netlist),
         "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
+        "session": session,
     })
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

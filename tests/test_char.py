@@ -61,15 +61,6 @@ def test_unknown_device_model_stops_the_run(tmp_path):
     assert written(tmp_path / "lib") == []
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path):
-    # Run the fake under this interpreter, whichever python3 comes first on PATH.
-    wrapper = tmp_path / "ngspice"
-    wrapper.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{FAKE_NGSPICE}" "$@"\n')
-    wrapper.chmod(0o755)
-    return wrapper
-
-
 def fake_run(binary, out):
     return characterise(CELL, CORNER, out, netlist=CASES / "ports_only.spice",
                         points={(0, 0)}, binary=str(binary))
@@ -89,6 +80,8 @@ def test_fake_ngspice_run_completes(fake_ngspice, tmp_path, monkeypatch):
     ("garbled", "vout", "garbled measure line"),
     ("missing", "tsecond", "measure lines missing"),
     ("missing", "vend", "measure lines missing"),
+    ("garbled", "supplyend", "garbled measure line"),
+    ("missing", "pinat", "measure lines missing"),
 ])
 def test_bad_measure_line_stops_the_run(fake_ngspice, tmp_path, monkeypatch, mode, measure,
                                         message):
@@ -116,7 +109,7 @@ def test_output_before_the_edge_within_one_percent(fake_ngspice, tmp_path, monke
         fake_run(fake_ngspice, out)
         assert out.is_file()
     else:
-        with pytest.raises(CharError, match="no settled run"):
+        with pytest.raises(CharError, match="not settled"):
             fake_run(fake_ngspice, out)
         assert not out.exists()
 

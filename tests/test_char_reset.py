@@ -402,9 +402,9 @@ def reset_runner(tmp_path_factory):
 def figures(reset_runner):
     races = {race["related"]: race for race in reset_runner.logic.races("RESET_B")}
     return {
-        "recovery": reset_runner.recovery_removal(races["A"], "recovery", FAST, FAST, LOAD),
-        "removal": reset_runner.recovery_removal(races["B_N"], "removal", FAST, FAST, LOAD),
-        "pulse": reset_runner.pulse_width({"A": 1, "B_N": 1, "RESET_B": 1}, 1, FAST, LOAD),
+        "recovery": reset_runner.recovery_removal(races["A"], "recovery", FAST, FAST, LOAD)[0],
+        "removal": reset_runner.recovery_removal(races["B_N"], "removal", FAST, FAST, LOAD)[0],
+        "pulse": reset_runner.pulse_width({"A": 1, "B_N": 1, "RESET_B": 1}, 1, FAST, LOAD)[0],
     }
 
 
@@ -504,7 +504,7 @@ def test_constraints_match_second_simulation(figures, tmp_path):
 def test_slow_pulse_is_one_full_edge(reset_runner):
     # At 1.5 ns the clear wins long before its own edges end, so the width is the 0 to 100 %
     # ramp of a 20 to 80 % slew: 1.5 / 0.6 = 2.5 ns.
-    width = reset_runner.pulse_width({"A": 0, "B_N": 0, "RESET_B": 1}, 1, 1.5e-9, LOAD)
+    width, _ = reset_runner.pulse_width({"A": 0, "B_N": 0, "RESET_B": 1}, 1, 1.5e-9, LOAD)
     assert width == pytest.approx(2.5e-9, abs=1e-15)
 
 

@@ -1,0 +1,119 @@
+"""Which edges to simulate for each arc, and which side state gives its tables."""
+
+from logic import Expression
+from session import CharError
+
+
+def plan_arcs(logic, arcs):
+    """Every (pin, when, output edge) with the side states that switch the output."""
+    planned = []
+    for arc in arcs:
+        pin = arc["pin"]
+        if pin not in logic.inputs:
+            raise CharError(f"arc pin {pin} is not an input")
+        condition = Expression(arc["when"]) if arc.get("when") else None
+        if condition and pin in condition.names():
+            raise CharError(f"arc {pin}: its when names the pin itself")
+        by_edge = {}
+        for side in logic.vectors():
+            if side[pin] != 0 or (condition and not condition(side)):
+                continue
+            for pin_edge in ("rise", "fall"):
+                before = dict(side, **{pin: 0 if pin_edge == "rise" else 1})
+                after = dict(side, **{pin: 1 - before[pin]})
+                for state in logic.stable_states(before):
+                    _, out_before = logic.settle(before, state)
+                    state_after, out_after = logic.settle(after, state)
+                    if out_before == out_after:
+                        continue
+                    out_edge = "rise" if out_after else "fall"
+                    by_edge.setdefault(out_edge, []).append(
+                        {"pin_edge": pin_edge, "before": before, "state": state,
+                         "after_state": state_after, "out_before": out_before})
+        if not by_edge:
+            raise CharError(f"arc {pin} when {arc.get('when')}: the output never switches")
+        senses = {"positive_unate" if side["pin_edge"] == out_edge else "negative_unate"
+                  for out_edge, sides in by_edge.items() for side in sides}
+        if len(senses) != 1:
+            raise CharError(f"arc {pin} when {arc.get('when')} is not unate")
+        sense = senses.pop()
+        for out_edge in sorted(by_edge):
+            planned.append({"pin": pin, "when": arc.get("when"), "out_edge": out_edge,
+                            "sense": sense, "sides": by_edge[out_edge]})
+    return planned
+
+
+def after_vector(planned, side):
+    return dict(side["before"], **{planned["pin"]: 1 - side["before"][planned["pin"]]})
+
+
+def pair_arcs(planned, sides):
+    """Groups of arcs that share one transient: an arc alone, or an arc and the opposite
+    arc of the same pin and when, whose edge is the return of the first one's. sides[k]
+    are the side states kept for planned[k]; only arcs with one side are paired. Each group
+    lists (arc index, side) in the order of their edges."""
+    groups, used = [], set()
+    for first, arc in enumerate(planned):
+        if first in used:
+            continue
+        partner = None
+        if len(sides[first]) == 1:
+            side = sides[first][0]
+            for second in range(first + 1, len(planned)):
+                other = planned[second]
+                if second in used or len(sides[second]) != 1:
+                    continue
+                back = sides[second][0]
+                if other["pin"] == arc["pin"] and other["when"] == arc["when"] \
+                        and other["out_edge"] != arc["out_edge"] \
+                        and back["before"] == after_vector(arc, side) \
+                        and back["state"] == side["after_state"]:
+                    partner = second
+                    break
+        if partner is None:
+            groups += [[(first, side)] for side in sides[first]]
+            used.add(first)
+        else:
+            groups.append([(first, sides[first][0]), (partner, sides[partner][0])])
+            used.update((first, partner))
+    return groups
+
+
+def slowest_sides(corner_delays):
+    """Indices of the side states that are the slowest at one or more screened points.
+    corner_delays[k] maps each point to the delay of side k there."""
+    if not corner_delays:
+        raise CharError("no side state was screened")
+    points = set(corner_delays[0])
+    if not points or any(set(delays) != points for delays in corner_delays):
+        raise CharError("side states were screened at unequal points")
+    kept = set()
+    for point in sorted(points):
+        values = [delays[point] for delays in corner_delays]
+        if any(value is None for value in values):
+            raise CharError(f"side state without a delay at {point}")
+        kept.add(max(range(len(values)), key=lambda k: values[k]))
+    return sorted(kept)
+
+
+def keep_slowest(results):
+    """Per grid point, the side state with the greatest delay gives every table."""
+    if not results:
+        raise CharError("no side state was simulated")
+    delays = [result["delay"] for result in results]
+    shapes = {(len(d), len(d[0])) for d in delays}
+    if len(shapes) != 1:
+        raise CharError("side states have unequal grids")
+    rows, columns = shapes.pop()
+    kept = {key: [[None] * columns for _ in range(rows)] for key in results[0]}
+    for i in range(rows):
+        for j in range(columns):
+            simulated = [d[i][j] is not None for d in delays]
+            if not any(simulated):
+                continue
+            if not all(simulated):
+                raise CharError(f"point ({i}, {j}) was simulated for some side states only")
+            slowest = max(range(len(results)), key=lambda k: results[k]["delay"][i][j])
+            for key in kept:
+                kept[key][i][j] = results[slowest][key][i][j]
+    return kept
