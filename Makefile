@@ -8,6 +8,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 TOPOLOGIES := celem2 celem2ib_r
 CELLS := ovt_celem2_ref ovt_celem2_lowvar ovt_celem2ib_r_ref ovt_celem2ib_r_lowvar
+# characterisation sessions, longest first (CPU seconds from make bench-char, doc/ci_times.rst)
+LONGEST_FIRST := ovt_celem2ib_r_lowvar ovt_celem2ib_r_ref ovt_celem2_lowvar ovt_celem2_ref
 
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 \
     sky130_fd_sc_hd__dlygate4sd3_1
@@ -18,14 +20,19 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 BUILT_LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 STAMPS := $(TOPOLOGIES:%=$(BUILD)/layout/%.done)
 
-CHAR_SOURCES := char/char.py char/logic.py char/libertyread.py char/cells.toml char/corners.toml
+CHAR_SOURCES := char/char.py char/session.py char/arcs.py char/search.py char/logic.py \
+    char/libertyread.py char/cells.toml char/corners.toml
 BUILT_LIB := $(CORNERS:%=$(BUILD)/lib/ovtempo__%.lib)
 CHARCHECK_LIB := $(BUILD)/charcheck/charcheck__$(KIT_CORNER).lib
+# make starts prerequisites in the order given, so the long sessions go first
+OUR_JSON := $(foreach cell,$(LONGEST_FIRST),$(CORNERS:%=$(BUILD)/char/%/$(cell).json))
+CHAR_JSON := $(OUR_JSON) $(KIT_CELLS:%=$(BUILD)/char/$(KIT_CORNER)/%.json)
 
-.PHONY: all views lef lib charcheck block hold rings test pytest signoff clean
+.PHONY: all views lef lib charcheck block hold rings bench-char compare-lib test pytest signoff \
+    clean
 .DELETE_ON_ERROR:
 
-all: views block $(BUILT_LIB) $(BUILD)/verilog/.done $(CHARCHECK_LIB)
+all: $(CHAR_JSON) views block $(BUILT_LIB) $(BUILD)/verilog/.done $(CHARCHECK_LIB)
 
 views: $(STAMPS)
 
@@ -85,12 +92,27 @@ $(CHARCHECK_LIB): $(KIT_CELLS:%=$(BUILD)/char/$(KIT_CORNER)/%.json) char/liberty
 	    --results $(BUILD)/char --out $@ $(KIT_CELLS)
 
 # refresh the committed Liberty and Verilog from a fresh build
-lib: $(BUILT_LIB) $(BUILD)/verilog/.done
+lib: $(OUR_JSON) $(BUILT_LIB) $(BUILD)/verilog/.done
 	mkdir -p lib verilog
 	cp $(BUILT_LIB) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 
 charcheck: $(CHARCHECK_LIB)
+
+# one session for each of our cells at tt, with its CPU time, runs, time points and memory;
+# a benchmark, not a test
+bench-char: $(BUILD)/extracted/.done
+	rm -rf $(BUILD)/bench-char
+	python3 char/bench.py --corner tt_085C_1v80 --dir $(BUILD)/bench-char \
+	    --netlists '$(abspath $(BUILD))/extracted/{cell}.spice' $(LONGEST_FIRST)
+
+# every value of the committed Liberty against a fresh build, table by table
+compare-lib: $(BUILT_LIB)
+	status=0; for corner in $(CORNERS); do \
+	    echo "== $$corner"; \
+	    python3 char/compare_liberty.py lib/ovtempo__$$corner.lib \
+	        $(BUILD)/lib/ovtempo__$$corner.lib || status=1; \
+	done; exit $$status
 
 block: $(BUILD)/block/ovtempo_rings.gds $(BUILD)/block/ovtempo_rings.spice
 

@@ -16,6 +16,8 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 | `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements, outside signoff |
 | `make rings` | runs the rings bench (`benches/rings/rings.py`) at tt on the rings cut from the macro's extraction, outside signoff, into `build/rings/tt/` |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
+| `make bench-char` | runs one characterisation session for each of our cells at tt and prints its CPU seconds, transients, time points and peak memory; a benchmark, not a test |
+| `make compare-lib` | compares the committed Liberty with a fresh build, table by table, and fails on any value that moved more than 0.5 % (1 ps or 0.1 fF for values below those) |
 
 `make lef` copies freshly written LEF into `lef/` for committing, and `make lib` does the
 same for Liberty and Verilog. Both are compared with a fresh build by signoff's `rebuilt`
