@@ -26,10 +26,10 @@ module ovt_celem2_lowvar (Y, A, B);
     ovt_celem2_lowvar_udp state (IQ, A, B);
     assign Y = IQ;
     specify
-        if (B) (A => Y) = (1.5860870, 1.5860870);
-        if (!B) (A => Y) = (3.6318820, 3.6318820);
-        if (A) (B => Y) = (1.5576000, 1.5576000);
-        if (!A) (B => Y) = (3.1601570, 3.1601570);
+        if (B) (A => Y) = (1.5860910, 1.5860910);
+        if (!B) (A => Y) = (3.6316950, 3.6316950);
+        if (A) (B => Y) = (1.5574780, 1.5574780);
+        if (!A) (B => Y) = (3.1611950, 3.1611950);
     endspecify
 endmodule
 `endcelldefine

@@ -26,10 +26,10 @@ module ovt_celem2_ref (Y, A, B);
     ovt_celem2_ref_udp state (IQ, A, B);
     assign Y = IQ;
     specify
-        if (B) (A => Y) = (0.4035686, 0.4035686);
-        if (!B) (A => Y) = (0.5896688, 0.5896688);
-        if (A) (B => Y) = (0.3891671, 0.3891671);
-        if (!A) (B => Y) = (0.5631297, 0.5631297);
+        if (B) (A => Y) = (0.4035619, 0.4035619);
+        if (!B) (A => Y) = (0.5896662, 0.5896662);
+        if (A) (B => Y) = (0.3891620, 0.3891620);
+        if (!A) (B => Y) = (0.5631259, 0.5631259);
     endspecify
 endmodule
 `endcelldefine

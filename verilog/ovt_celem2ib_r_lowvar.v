@@ -27,13 +27,13 @@ module ovt_celem2ib_r_lowvar (Y, A, B_N, RESET_B);
     ovt_celem2ib_r_lowvar_udp state (IQ, A, B_N, RESET_B);
     assign Y = IQ;
     specify
-        if ((!B_N & RESET_B)) (A => Y) = (2.1311300, 2.1311300);
-        if ((B_N & RESET_B)) (A => Y) = (3.8598890, 3.8598890);
-        if ((A & RESET_B)) (B_N => Y) = (3.6883990, 3.6883990);
-        if ((!A & RESET_B)) (B_N => Y) = (3.9027020, 3.9027020);
-        if ((A & !B_N)) (RESET_B => Y) = (2.5149320, 3.0095470);
-        if ((A & B_N)) (RESET_B => Y) = (2.5649660, 2.5649660);
-        if ((!A & !B_N)) (RESET_B => Y) = (2.4330690, 2.4330690);
+        if ((!B_N & RESET_B)) (A => Y) = (2.1311180, 2.1311180);
+        if ((B_N & RESET_B)) (A => Y) = (3.8599610, 3.8599610);
+        if ((A & RESET_B)) (B_N => Y) = (3.6883850, 3.6883850);
+        if ((!A & RESET_B)) (B_N => Y) = (3.9024870, 3.9024870);
+        if ((A & !B_N)) (RESET_B => Y) = (2.5149250, 3.0090450);
+        if ((A & B_N)) (RESET_B => Y) = (2.5649610, 2.5649610);
+        if ((!A & !B_N)) (RESET_B => Y) = (2.4330660, 2.4330660);
     endspecify
 endmodule
 `endcelldefine

@@ -27,13 +27,13 @@ module ovt_celem2ib_r_ref (Y, A, B_N, RESET_B);
     ovt_celem2ib_r_ref_udp state (IQ, A, B_N, RESET_B);
     assign Y = IQ;
     specify
-        if ((!B_N & RESET_B)) (A => Y) = (0.5446412, 0.5446412);
-        if ((B_N & RESET_B)) (A => Y) = (0.6340714, 0.6340714);
-        if ((A & RESET_B)) (B_N => Y) = (0.7598660, 0.7598660);
-        if ((!A & RESET_B)) (B_N => Y) = (0.7418780, 0.7418780);
-        if ((A & !B_N)) (RESET_B => Y) = (0.6199497, 0.4919644);
-        if ((A & B_N)) (RESET_B => Y) = (0.4405055, 0.4405055);
-        if ((!A & !B_N)) (RESET_B => Y) = (0.4356464, 0.4356464);
+        if ((!B_N & RESET_B)) (A => Y) = (0.5446352, 0.5446352);
+        if ((B_N & RESET_B)) (A => Y) = (0.6340720, 0.6340720);
+        if ((A & RESET_B)) (B_N => Y) = (0.7598401, 0.7598401);
+        if ((!A & RESET_B)) (B_N => Y) = (0.7418662, 0.7418662);
+        if ((A & !B_N)) (RESET_B => Y) = (0.6199505, 0.4919651);
+        if ((A & B_N)) (RESET_B => Y) = (0.4404981, 0.4404981);
+        if ((!A & !B_N)) (RESET_B => Y) = (0.4356387, 0.4356387);
     endspecify
 endmodule
 `endcelldefine
