@@ -6,7 +6,15 @@ netlist that ``signoff extract`` writes for each cell, with the kit's combined m
 runs one ngspice session for each cell and corner, in pipe mode (``ngspice -p``) and on
 one thread, so the models are loaded once (about 7 s) and the Python driver decides each
 run from the one before. ``make lib`` runs the sessions in parallel, one make job each,
-and then writes the Liberty of each corner and the Verilog.
+the longest first, and then writes the Liberty of each corner and the Verilog.
+
+A session saves only the vectors it measures and destroys each run's results before the
+next, because ngspice slows every command as old results pile up (a session of
+ovt_celem2ib_r_ref used to grow to 1.5 GB and spent about a third of its time on them). It
+now stays near 80 MB. At its end it asks ngspice for the time points of all its runs
+(``rusage tranpoints``) and writes them into its JSON with its count of transients.
+``make bench-char`` runs one session for each of our cells at tt and prints these with
+the CPU time and peak memory of each, and ``doc/ci_times.rst`` keeps the figures.
 
 .. list-table::
    :header-rows: 1
@@ -19,6 +27,12 @@ and then writes the Liberty of each corner and the Verilog.
      - process, temperature and supply of each corner
    * - ``char/char.py``
      - one session: leakage states, then every arc over the grid, written as JSON
+   * - ``char/session.py``, ``char/arcs.py``, ``char/search.py``
+     - the ngspice process, the choice of runs for each arc, and the constraint searches
+   * - ``char/bench.py``
+     - ``make bench-char``: one session for each cell, with what it cost
+   * - ``char/compare_liberty.py``
+     - two Liberty files compared table by table (``make compare-lib``)
    * - ``char/liberty.py``
      - one corner's Liberty from the JSON of its cells, area from the LEF
    * - ``char/verilog.py``
@@ -35,20 +49,47 @@ Arcs and stimulus
 For each arc in the cell table the driver works out, from the function or the statetable,
 every side state that lets the pin switch the output, and the output edge it gives. Where
 an arc has a ``when``, only side states that meet it count. When several side states
-switch the output, each is simulated and every table takes, point by point, the values of
-the one with the greatest delay. An arc whose pin moves the output both ways under one
-side state is refused.
+switch the output, each is first simulated at the four corner points of the table, and
+only the side states that are the slowest at one of those points are swept over the whole
+grid. Every table then takes, point by point, the values of the one with the greatest
+delay. An arc whose pin moves the output both ways under one side state is refused. None
+of today's arcs has more than one side state, so the screen is held by
+``tests/test_char_cost.py`` on given delays only.
 
 A stored state is reached by a path of input vectors. The first sets the state whatever it
 held (for the C-element, both inputs equal), and the others change one input at a time
-without disturbing it. The path starts as ngspice's operating point, each later vector is
-held 5 ns, and the last edge is a straight ramp whose 20 to 80 % time is the index slew.
-Before the edge the output must sit within 1 % of its rail over the second half of the
-last vector, or the vectors are held twice as long. After the edge the run continues
-until the output is within 1 % of the other rail, doubling the settling time as needed. An
-output that comes back through 50 % stops the characteriser with an error, because it has
-no single delay. A smaller glitch is allowed, and the transition is timed from the last
-crossing of the first slew threshold.
+without disturbing it. Each path is run once, from ngspice's operating point and at a
+20 ps step, with every vector held 5 ns. Before the end of the path the output must sit
+within 1 % of its rail, and no inner node may move faster than 1 % of the supply per
+nanosecond, both over the second half of the last vector, or the vectors are held twice as
+long. The voltage of every inner node and of the output 0.2 ns before the end is kept.
+Each run of the sweep then starts from an operating point at the side state itself, with
+those nodes held at the kept voltages through 100 ohm and let go over the first 10 ps, and
+the edge comes 0.2 ns after the start. It is a straight ramp whose 20 to 80 % time is the
+index slew. A side state that the inputs set by themselves is simply the operating point.
+
+We ask the inner nodes for a rate and not a level, because a node that a pass device
+charges past its threshold creeps on for microseconds. In ovt_celem2_ref the node between
+the A and B nfets, charged from the inner node through the A nfet, still moves 28 mV in
+the second half of a 10 ns hold, and the B to Y delay after a 5 ns hold is within 0.1 % of
+the delay after 10 ns. Starting from the operating point of the side state alone, as if
+the hold were endless, moved that delay by 0.8 % and its energy by 1.7 %, so the sweep
+keeps the state that the path leaves.
+
+After the edge the run continues until the output is within 1 % of the other rail, for
+three times the delay plus transition of the point before in the row, grown by a third of
+the load's growth, doubling as needed. An output that comes back through 50 % stops the
+characteriser with an error, because it has no single delay. A smaller glitch is allowed,
+and the transition is timed from the last crossing of the first slew threshold.
+
+Where the return of the pin's edge switches the output back, as for the kit cells and for
+RESET_B under ``A&!B_N``, both arcs are measured in one run. The return edge comes after
+the first edge's settling time, and later, from 0.625 ns and doubling, until the output and
+the inner nodes are quiet as above. Its inner nodes must also start within 1 % of the
+supply of where a run of that arc alone would start. After a clear of ovt_celem2ib_r they
+do not, because the nodes of the reset stack are still far from their operating point,
+and the release delay came out 4 % short. From the first point where the check fails the
+second arc runs alone.
 
 .. list-table::
    :header-rows: 1
@@ -61,10 +102,15 @@ crossing of the first slew threshold.
      - output 20 % to 80 % (derate 1.0)
    * - internal energy
      - charge from the VPWR source times the supply, from the edge to the end of the run,
-       less leakage over that window, and less C_load × VDD² when the output rises
+       less leakage over that window, and when the output rises less the charge that the
+       load took, C_load × VDD × the output's swing over the window (C_load × VDD² once it
+       has settled)
    * - pin capacitance
      - charge from the input source over the swing, at input slew 0.053 ns and the smallest
        load, by the pin's own edge (rise and fall), and their mean
+   * - charges
+     - integrated by ngspice itself, on a 1 F capacitor fed by a source that follows the
+       current of VPWR or of the input source
    * - leakage
      - supply current times the supply after the state has been held 10 ms, averaged over
        the last millisecond, in each input vector and stable state
@@ -90,6 +136,19 @@ ngspice 45 can abort with "timestep too small" on the very last step when the st
 is a whole number of maximum steps. Stop times are therefore put half a step off that
 grid, and a run that still aborts at its stop time is repeated a third of a step longer.
 
+The step also decides how well a charge can be read. The characteriser used to integrate
+the saved supply current after each run. Where the step was 6 ps or more and the input
+ramp was shorter than a step (slew 0.01 ns), that integral moved by up to 3 % with where
+the steps happened to fall relative to the edge: in ovt_celem2_lowvar at tt, A to Y rise
+at slew 0.01 ns and 1.34 fF, six runs that differed only in the time of the edge gave
+18.93 to 19.26 fC, against 19.21 fC at a fixed 2 ps step. ngspice integrates every charge
+it holds with the method and steps it took, so a capacitor fed with the supply current
+reads the same charge the circuit moved: the same six runs gave 19.195 to 19.214 fC.
+``tests/test_char_cost.py::test_held_start_and_charge_meter_match_a_run_through_the_path``
+holds that point, from its held start and at its 20 ps step, within 0.5 % of a plain run
+through the whole path at 1 ps, in delay and in supply charge (0.03 % and 0.02 % when it
+was written).
+
 Views
 -----
 
@@ -114,9 +173,8 @@ Results
 -------
 
 The table gives the tt and ss figures at that Verilog point, read from the committed
-Liberty. The ovt_celem2 rows come from ``make lib`` on commit 25e8b86 and did not change
-when ovt_celem2ib_r was added, and the ovt_celem2ib_r rows from ``make lib`` in the change
-that added it. For ovt_celem2ib_r the second capacitance is that of B_N, and the delays
+Liberty, which ``make lib`` wrote in the change that made the characteriser cheaper
+(section Against the earlier characteriser). For ovt_celem2ib_r the second capacitance is that of B_N, and the delays
 are the slowest ``when`` group of each edge.
 
 .. list-table::
@@ -144,13 +202,13 @@ are the slowest ``when`` group of each edge.
      - 1.586
      - 3.632
      - 0.656 / 0.451
-     - 21.2 / 21.5
+     - 21.1 / 21.5
      - 32 to 48
    * - ovt_celem2_lowvar, ss
      - 1.830
-     - 4.235
+     - 4.234
      - 0.758 / 0.506
-     - 20.9 / 21.3
+     - 20.8 / 21.2
      - 29 to 43
    * - ovt_celem2ib_r_ref, tt
      - 0.545
@@ -172,9 +230,9 @@ are the slowest ``when`` group of each edge.
      - 39 to 92
    * - ovt_celem2ib_r_lowvar, ss
      - 2.465
-     - 4.493
+     - 4.492
      - 0.898 / 0.547
-     - 21.0 / 13.2
+     - 20.9 / 13.2
      - 37 to 87
 
 ovt_celem2_lowvar falls about 2.3 times slower than it rises. The fall waits for the inner
@@ -236,9 +294,19 @@ those points at which the cell still stores the value of the intended order. Tha
 that Y ends within 10 % of its rail and first crosses 50 % at most 10 % later than with the
 edges far apart. Where Y must stand, as for the removal, it may stray at most 10 % of the
 swing further than with the edges far apart. The far gap starts at 1 ns plus both ramps and
-is doubled until Y has settled before the second edge, and the search bisects between
-minus and plus that gap to 0.5 ps. A pulse width is never given as shorter than one full
-ramp of its slew (2.5 ns at 1.5 ns). The tables use the first, middle and last slews of
+is doubled until Y has settled before the second edge. At the first point of a table the
+search runs between minus and plus that gap to 0.5 ps. Every other point starts from the
+value of its neighbour (the point before it in its row, or above it): that value is tried,
+then a tenth of it above or below, doubling until one run fails and a higher one passes,
+and the search ends at 0.2 % of the value, or 0.5 ps if that is more. A trial runs
+for twice the time that Y needs to pass after the last edge, and the value found is run
+once more for the whole far gap. Within the bracket each trial is where the line through
+the margins of its two ends crosses zero. The margin is Y's delay over its far-apart delay,
+less 1.1, or where Y must stand, its stray less the far-apart stray and 0.1. Runs just
+short of a recovery often leave Y at the wrong level and have no margin. There the trial is
+where a push-out that grows as 1 / (gap - gap0) reaches its limit through the two passing
+runs nearest the knee, and where the bracket has not halved in two trials, the middle. A
+pulse width is never given as shorter than one full ramp of its slew (2.5 ns at 1.5 ns). The tables use the first, middle and last slews of
 the delay grid (0.01, 0.122 and 1.5 ns) at the smallest load, 0.5 fF, and where several
 side states race, the greatest value is kept.
 
@@ -260,8 +328,7 @@ The Verilog UDP takes RESET_B as a third input, with the row ``? ? 0 : ? : 0``. 
 ``specify`` block has a path from RESET_B for each ``when``, and the clear and release
 groups under ``A&!B_N`` make one path with both delays. It has no timing checks.
 
-The table gives the figures of the committed Liberty, from ``make lib`` in the change that
-added the cell. Delays
+The table gives the figures of the committed Liberty, from the same ``make lib``. Delays
 are at the Verilog point (0.0531 ns, 3.57 fF), and the fall is the slowest of the three
 ``when`` groups. The constraints are at 0.01 ns on both pins. A negative removal means
 that RESET_B may rise that long before the other edge.
@@ -281,23 +348,75 @@ that RESET_B may rise that long before the other edge.
      - 0.314
    * - ovt_celem2ib_r_ref, ss
      - 0.616 / 0.742
-     - 0.511 / 0.406
+     - 0.510 / 0.406
      - -0.444 / -0.354
-     - 0.400
+     - 0.399
    * - ovt_celem2ib_r_lowvar, tt
-     - 3.010 / 2.515
+     - 3.009 / 2.515
      - 1.540 / 1.325
      - -1.389 / -1.161
-     - 2.130
+     - 2.129
    * - ovt_celem2ib_r_lowvar, ss
-     - 3.517 / 2.906
+     - 3.516 / 2.906
      - 1.772 / 1.535
      - -1.596 / -1.339
-     - 2.502
+     - 2.501
 
-In those runs each sizing took 11 to 12 minutes a corner on one thread, against about 3 for
-ovt_celem2. It has eight arcs where ovt_celem2 has four, and the constraints add about 3
-minutes.
+With the first characteriser each sizing took 11 to 12 minutes a corner on one thread,
+against about 3 for ovt_celem2. It has eight arcs where ovt_celem2 has four, and the
+constraints add about 3 minutes. The cheaper characteriser takes about 4 to 5 minutes,
+and the constraint searches now hold about half the time points of ref and 30 % of those
+of lowvar (``doc/ci_times.rst``).
+
+Against the earlier characteriser
+---------------------------------
+
+``char/compare_liberty.py`` compares two Liberty files table by table and prints the worst
+change of each kind. A value may move 0.5 %, or 1 ps or 0.1 fF where it is smaller than
+that. Run on the Liberty of the earlier characteriser (commit cea84e9) against the one
+committed now, it gave at tt and ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - values
+     - worst change, tt / ss
+     - past 0.5 %, tt / ss
+   * - delay
+     - 1176
+     - 0.34 % / 0.34 %
+     - 0 / 0
+   * - transition
+     - 1176
+     - 0.10 % / 0.10 %
+     - 0 / 0
+   * - constraint
+     - 78
+     - 0.12 % / 0.12 %
+     - 0 / 0
+   * - energy
+     - 1176
+     - 1.59 % / 1.59 %
+     - 154 / 161
+   * - capacitance
+     - 30
+     - 0.57 % / 0.56 %
+     - 1 / 1
+   * - leakage
+     - 36
+     - 0.01 % / 0.02 %
+     - 0 / 0
+
+The energies moved because the earlier ones integrated the saved supply current (section
+Time step). Against runs at a fixed 1 or 2 ps step, the earlier rise energies of
+ovt_celem2_lowvar at slew 0.01 ns were 0.5 % low for A and 0.9 to 1.8 % high for B at tt,
+and the B rise of ovt_celem2_ref at 0.01 ns and 25 fF 2.1 % high. The other part is the
+shorter window after each edge (section Arcs and stimulus). On three rows of each
+ovt_celem2 sizing at tt the earlier windows moved the energy by at most 0.5 %, and delays
+and transitions not at all. The one
+capacitance past 0.5 % is that of RESET_B for a rising edge in ovt_celem2ib_r_lowvar,
+13.34 fF before and 13.27 fF now, where a run at a fixed 2 ps gives 13.25 fF at tt.
 
 Check on kit cells
 ------------------
@@ -384,10 +503,11 @@ dlygate4sd3_1 is about a fifth faster than the kit's tables in both edges.
 
 Signoff compares energy, capacitance and leakage only within a factor of 1.35, and sums
 rise and fall energy. ``tests/test_char_figures.py`` therefore compares each with a plain
-ngspice deck of its own on inv_1. Run on the tables that ``make charcheck`` builds from
-commit 25e8b86 on, it gave a rise energy at slew 0.038 ns and 67.9 fF of 5.28 fJ against
-5.45 fJ, a fall energy of -1.33 fJ both ways, a capacitance of 2.056 fF both ways, and
-leakage of 3.46 and 5.96 pW both ways. The 3 % in
-rise energy is the step: it is a small difference of the supply energy (225 fJ) and
-C_load × VDD² (220 fJ). The fall energy is negative because the rising input couples
-charge back into VPWR through the pfet gate.
+ngspice deck of its own on inv_1, whose two arcs share one run. Run on the tables that
+``make charcheck`` builds in the change that made the characteriser cheaper, it gave a
+rise energy at slew 0.038 ns and 67.9 fF of 5.441 fJ against 5.445 fJ, a fall energy of
+-1.326 fJ both ways, a capacitance of 2.056 fF both ways, and leakage of 3.46 and 5.96 pW
+both ways. The rise energy is a small difference of the supply energy (225 fJ) and
+C_load × VDD² (220 fJ), and with the saved current integrated afterwards it read 5.28 fJ,
+3 % short. The fall energy is negative because the rising input couples charge back into
+VPWR through the pfet gate.

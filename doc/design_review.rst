@@ -17,7 +17,10 @@ and the CDL lint exist, so several rows say "not built yet" with the planned che
 parentheses. Finding 12 came from the first routed macro. Findings 13 to 17 come from a
 review of the change that cuts the rings bench from the macro's extraction, in which one
 reviewer ran the first macro through a Magic extraction and a ring probe ("Design review of
-the architecture", section Review of the ring-bench change).
+the architecture", section Review of the ring-bench change). Finding 18 comes from the
+review of the characteriser-cost and ovt_wchb change ("Design review of the
+architecture", section Review of the characteriser-cost and ovt_wchb change), and so far
+only its characteriser part is built.
 
 Findings
 --------
@@ -224,6 +227,31 @@ Findings
      - rings ``minutes`` = 5 against 1.12 minutes at ss in the CI run of
        ``doc/ci_times.rst``, and 1.66 minutes in a ``signoff run --only spec`` in the working
        tree. The swapped-code fault is not built yet
+   * - 18
+     - serious
+     - With the three changes of the first trial (saved vectors only, 1 ns leads, searches
+       bracketed from the neighbour) the four built cells would still take about 28 CPU
+       minutes at tt and ss, against 22 planned for all 18. ovt_wchb has 64 extracted
+       fingers, at least 18 delay tables and 70 side-state cases, about 44 CPU minutes for
+       its four sessions, so the library would take about 92 CPU minutes and CI about 87
+       minutes on 2 cores.
+     - One transient measures every output that switches, and the return edge gives the
+       opposite arc in the same run. Side states are screened at a table's four corner
+       points and only the slowest is swept. make starts the longest sessions first.
+       ovt_wchb's cost is measured with ``make bench-char`` before it is drawn, and every
+       added cell records a 2-core CI time. The 60-minute limit stays.
+     - The characteriser part. The eight sessions of the four built cells took 33.6 % of
+       the CPU time of the old characteriser, run side by side on one machine, each
+       under 80 MB (``doc/ci_times.rst``). Each stored state is reached once at a 20 ps
+       step and held at the start of every run from it, a return edge shares its first
+       edge's run where its nodes start where a run of its own would, charges are
+       integrated by ngspice, and constraint searches start from the neighbouring point.
+       Every built cell has one output, which each run measures; ovt_wchb's three come
+       with that cell. ``tests/test_char_cost.py`` holds the screen (the slowest side
+       state kept, given in both orders), the pairing of return edges, a lead too short
+       for an inner node, a bracket that misses and widens, the searches, and runs
+       against a second simulation. ovt_wchb's sessions are not measured yet, because
+       its netlist is not written yet (its issue measures them first)
 
 Other results
 -------------
