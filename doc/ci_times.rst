@@ -2,15 +2,14 @@ CI step times
 =============
 
 The architecture budgets CI at about 52 minutes on two cores. Each issue measures the
-steps that exist and writes them here. The figures below come from one run of
-``.ci/run`` on an 8-core machine, in a fresh clone of commit a60de73 beside the shared
-folder, as ``/usr/bin/time -v env -i PATH="$PATH" HOME=<empty folder> CI=true bash
-.ci/run``. Build step times are the write times of each step's outputs in that clone,
-counted from the moment the clone was made, so they include the installs. The
-characterisation sessions all start when the cell extraction ends, so their times are the
-write times of their JSON files less that moment. The signoff rows give the time that
-signoff printed for each check in the same run, and the rings row the time that the bench
-printed for each corner. Signoff's checks run in parallel.
+steps that exist and writes them here. The table below comes from one run of ``.ci/run``
+on two cores of an 8-core machine, in a fresh clone of commit a0311a4 beside the shared
+folder, as ``taskset -c 0,1 /usr/bin/time -v env -i PATH="$PATH" HOME=<empty folder>
+CI=true bash .ci/run``. Build step times are the write times of each step's outputs in
+that clone, counted from the moment the clone was made, so they include the installs. The
+signoff rows give the time that signoff printed for each check in the same run, and the
+rings row the time that the bench printed for each corner. Signoff's checks run in
+parallel.
 
 .. list-table::
    :header-rows: 1
@@ -18,54 +17,122 @@ printed for each corner. Signoff's checks run in parallel.
    * - step
      - planned CPU minutes
      - planned on 2 cores
-     - measured
+     - measured on 2 cores
    * - layouts, LEF, extraction (18 cells)
      - 4
      - 2 min
-     - 4 cells: both Magic runs done 11 s after the clone was made, installs included,
-       and the extraction 3 s later
-   * - characterisation, tt and ss, at a 20 ps step
+     - 4 cells: both Magic runs done 10 s after the clone was made, installs included, and
+       the extraction at 82 s, after the first kit session and OpenROAD had taken both
+       slots
+   * - characterisation, tt and ss
      - 22
      - 11 min
-     - 4 cells at tt and ss. ovt_celem2 sessions take 1.7 to 2.3 min, ovt_celem2ib_r
-       sessions 11.2 to 13.0 min (eight arcs, recovery, removal and pulse width)
+     - 4 cells at tt and ss, longest first: the ovt_celem2ib_r_lowvar sessions done at 343
+       and 408 s, ovt_celem2ib_r_ref at 560 and 618 s, the last ovt_celem2 session at
+       719 s. Both Liberty files written at 720 s
    * - macro, OpenROAD, and its flat Magic extraction
      - 8
      - 7 min
-     - 76 cells and 54 taps: OpenROAD done 19 s after the clone was made (7.8 s of
-       routing), merged GDS at 28 s, Magic's flat extraction at 140 s. The extraction ran
-       beside the eight characterisation sessions; alone in the working tree ``make block``
-       took 41 s in all
+     - OpenROAD done at 78 s, merged GDS at 79 s, Magic's flat extraction at 110 s
    * - charcheck: four kit cells at tt_025C_1v80, characterised and checked
      - 4
      - 2 min
-     - four sessions of 13 to 62 s, then ``signoff run signoff/charcheck.toml``, whose
-       longest check (arcs) took 3 s
+     - four sessions done from 27 to 79 s, then ``signoff run signoff/charcheck.toml``, whose
+       longest check (arcs) took 5 s
    * - signoff drawn and routed checks
      - 10
      - 5 min
-     - abutment 25 s, routed 20 s, DRC 11 s, the others 4 s or less
+     - DRC 37 s, routed 32 s, abutment 26 s, the others 4 s or less
    * - signoff logic and arcs, tt and ss
      - 10
      - 5 min
-     - logic 17 s, arcs 23 s
+     - logic 115 s, arcs 126 s
    * - benches: hold, rtz, rings (5 min a corner), mismatch (8 samples)
      - 20
      - 10 min
-     - hold and rings: the spec check took 76 s for both corners, in which the rings bench
-       took 1.20 min at tt and 1.12 min at ss (five rings and chains each)
+     - hold and rings: the spec check took 110 s for both corners, in which the rings bench
+       took 1.22 min at tt and 1.13 min at ss (five rings and chains each)
    * - faults: four replays, the swapped code rebuilding the macro and replaying rings
      - 18
      - 9 min
-     - two replays (open feedback, swapped inputs): 7 s
+     - two replays (open feedback, swapped inputs): 14 s
    * - pytest
      - 1
      - 1 min
-     - 225 s, most of it in ngspice runs of the characteriser, hold, reset and rings tests
+     - 333 s, most of it in ngspice runs of the characteriser, hold, reset and rings tests
 
-The whole ``.ci/run`` took 18 min 29 s wall and 68.7 CPU minutes (the run on commit
-c0497d7, before the rings, took 16 min 54 s and 66.3 CPU minutes). The rings bench's
-``minutes`` is 5, about three times its time at ss. On two cores the characterisation
-alone would take about 28 minutes, because the four ovt_celem2ib_r sessions are five to
-six times as long as those of ovt_celem2, so the characterisation of the later cells needs
-a shorter constraint search or fewer points to stay inside the 60 minutes.
+On two cores the whole ``.ci/run`` took 20 min 1 s wall and 34.5 CPU minutes. The
+architecture records 41.6 minutes, 34 of them characterising, for the first 2-core run
+with these four cells. ``make test`` builds everything, then runs pytest, then the two
+signoff runs, so pytest (5.6 minutes on one core) and signoff follow the characterisation. The same commit on six
+cores of the machine (``taskset -c 2-7``) took 12 min 57 s wall and 37.0 CPU minutes. The
+rings bench's ``minutes`` is 5, over four times its time at ss on two cores.
+
+Characterisation sessions
+-------------------------
+
+The characteriser was rebuilt to cost less (Characterisation, sections Arcs and stimulus
+and Reset pin). The old and the new one were run side by side on one 8-core machine,
+through ``char/bench.py`` on the same extracted netlists, one bench of two sessions at a
+time for each corner and each version, so that eight sessions ran at once. The old one is
+commit cea84e9, run from a copy outside the project in which only a count of its
+transients and time points was added. The new set ran three times in a row while the old
+one ran once. The table gives the third run, which is the committed code. The first two
+differ from it only in the measure of the output's swing and took 1292 and 1180 CPU
+seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - CPU s, old / new
+     - transients
+     - time points
+     - peak MB
+   * - ovt_celem2ib_r_lowvar, tt
+     - 824 / 266
+     - 1247 / 872
+     - 1.57 M / 0.67 M
+     - 1576 / 79
+   * - ovt_celem2ib_r_ref, tt
+     - 757 / 224
+     - 1204 / 864
+     - 1.49 M / 0.52 M
+     - 1492 / 79
+   * - ovt_celem2_lowvar, tt
+     - 136 / 62
+     - 220 / 230
+     - 0.51 M / 0.21 M
+     - 402 / 79
+   * - ovt_celem2_ref, tt
+     - 107 / 42
+     - 217 / 220
+     - 0.45 M / 0.11 M
+     - 352 / 79
+   * - ovt_celem2ib_r_lowvar, ss
+     - 856 / 311
+     - 1259 / 901
+     - 1.71 M / 0.80 M
+     - 1698 / 79
+   * - ovt_celem2ib_r_ref, ss
+     - 756 / 222
+     - 1241 / 878
+     - 1.43 M / 0.52 M
+     - 1436 / 79
+   * - ovt_celem2_lowvar, ss
+     - 146 / 70
+     - 214 / 224
+     - 0.56 M / 0.23 M
+     - 434 / 79
+   * - ovt_celem2_ref, ss
+     - 102 / 44
+     - 216 / 219
+     - 0.42 M / 0.11 M
+     - 336 / 79
+
+The eight sessions took 3683 CPU seconds before and 1238 after, 33.6 %, and each new
+session stayed under 80 MB. Earlier the same day the old set, run alone as eight sessions
+at once, took 4476 CPU seconds, so CPU time on this machine moves by 20 % or so with what
+else runs, and the figures are taken side by side. A time point costs about 250 to 400 us
+of CPU in the new sessions, while the old ones spent about a third of their time on
+piled-up results. The tt rows are what ``make bench-char`` prints.
