@@ -74,7 +74,10 @@ the A and B nfets, charged from the inner node through the A nfet, still moves 2
 the second half of a 10 ns hold, and the B to Y delay after a 5 ns hold is within 0.1 % of
 the delay after 10 ns. Starting from the operating point of the side state alone, as if
 the hold were endless, moved that delay by 0.8 % and its energy by 1.7 %, so the sweep
-keeps the state that the path leaves.
+keeps the state that the path leaves. These figures, the 4 % below, and those on charge
+integration (section Time step) and on the earlier characteriser (its own section) that
+name no test, come from probe runs at tt on the extracted netlists, made with the
+characteriser's own classes while it was made cheaper. The probe scripts were not kept.
 
 After the edge the run continues until the output is within 1 % of the other rail, for
 three times the delay plus transition of the point before in the row, grown by a third of
@@ -88,7 +91,8 @@ the first edge's settling time, and later, from 0.625 ns and doubling, until the
 the inner nodes are quiet as above. Its inner nodes must also start within 1 % of the
 supply of where a run of that arc alone would start. After a clear of ovt_celem2ib_r they
 do not, because the nodes of the reset stack are still far from their operating point,
-and the release delay came out 4 % short. From the first point where the check fails the
+and in a full run at tt before the check existed the release delay came out 4 % short
+against the earlier characteriser. From the first point where the check fails the
 second arc runs alone.
 
 .. list-table::
