@@ -81,7 +81,9 @@ characteriser's own classes while it was made cheaper. The probe scripts were no
 
 After the edge the run continues until the output is within 1 % of the other rail, for
 three times the delay plus transition of the point before in the row, grown by a third of
-the load's growth, doubling as needed. An output that comes back through 50 % stops the
+the load's growth, doubling as needed. The first point of a row keeps the rule of the
+earlier characteriser: the longer of the settling time that the first point of the row
+before needed and four times its delay plus transition. An output that comes back through 50 % stops the
 characteriser with an error, because it has no single delay. A smaller glitch is allowed,
 and the transition is timed from the last crossing of the first slew threshold.
 
@@ -368,9 +370,10 @@ that RESET_B may rise that long before the other edge.
 
 With the first characteriser each sizing took 11 to 12 minutes a corner on one thread,
 against about 3 for ovt_celem2. It has eight arcs where ovt_celem2 has four, and the
-constraints add about 3 minutes. The cheaper characteriser takes about 4 to 5 minutes,
-and the constraint searches now hold about half the time points of ref and 30 % of those
-of lowvar (``doc/ci_times.rst``).
+constraints add about 3 minutes. In the side-by-side run of ``doc/ci_times.rst`` the
+cheaper characteriser took 3.7 to 5.2 minutes a session, and in that run's session logs
+the constraint searches held about half the time points of ref and 30 % of those of
+lowvar.
 
 Against the earlier characteriser
 ---------------------------------
