@@ -96,6 +96,8 @@ lib: $(OUR_JSON) $(BUILT_LIB) $(BUILD)/verilog/.done
 	mkdir -p lib verilog
 	cp $(BUILT_LIB) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
+	mkdir -p verilog/blackbox
+	cp $(BUILD)/verilog/blackbox/ovtempo__blackbox_pp.v verilog/blackbox/
 
 charcheck: $(CHARCHECK_LIB)
 

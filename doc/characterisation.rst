@@ -36,7 +36,9 @@ the CPU time and peak memory of each, and ``doc/ci_times.rst`` keeps the figures
    * - ``char/liberty.py``
      - one corner's Liberty from the JSON of its cells, area from the LEF
    * - ``char/verilog.py``
-     - a Verilog model of each cell from the tt Liberty
+     - a Verilog model of each cell, and the powered black boxes, from the tt Liberty
+   * - ``char/verilog_check.py``
+     - the Icarus and Yosys runs of ``tests/test_verilog_models.py``
    * - ``char/logic.py``, ``char/libertyread.py``
      - Liberty expressions and statetables, and a small Liberty reader
 
@@ -170,10 +172,42 @@ other input. Under ``B`` the pin A can only raise Y, so that timing group has on
 ``cell_rise`` and ``rise_transition``, and under ``!B`` only the fall tables. Each
 ``when`` has its ``sdf_cond``, its leakage and its internal power.
 
-The Verilog model holds state in a UDP (``0 1 : ? : -``). Its ``specify`` block gives one
+The Verilog model holds state in a UDP. Its ``specify`` block gives one
 conditional path for each timing group, ``if (B) (A => Y) = (rise, fall)``, with the tt
 table value at slew index 2 and load index 2 (0.0531 ns, 3.57 fF). A group that only
-rises repeats its rise delay in the fall slot.
+rises repeats its rise delay in the fall slot. A simulator takes no conditional path while
+its condition is x, and the output would then move at once, so each input also has an
+``ifnone`` path with the slowest rise and the slowest fall of its groups.
+
+The UDP rows are worked out from the statetable rather than copied from it. For every
+combination of 0, 1 and x on the inputs and the held node, ``char/verilog.py`` reads each x
+as both 0 and 1, and a row is written where every reading gives the same next state. Rows
+are then merged into ``?`` where the next state allows. An x on A thus holds Y = 0 while
+B = 0 (``? 0 : 0 : 0``), as the transistors do, where a copy of the statetable rows would
+give x. Combinations left out give x.
+
+Power pins are ports under ``USE_POWER_PINS`` and supplies otherwise, in one model, and
+with the define the output is x unless VPWR is 1 and VGND is 0, as in the kit's models. The
+same script writes ``verilog/blackbox/ovtempo__blackbox_pp.v``, every cell as a black box
+with its power pins, for Yosys.
+
+``tests/test_verilog_models.py`` runs these models in Icarus:
+
+- The macro netlist compiles with the kit's models under ``USE_POWER_PINS``, and a copy
+  with its power connections left out compiles without it.
+- Both STRs start at x, go through reset and hold 3 tokens with no x at release and after 20
+  output periods, powered and unpowered.
+- Every statetable row of both Liberty files is applied with x on the inputs it does not
+  care about, from each held state it allows, and every vector with an x is applied from a
+  held 0, 1 and x. The model must give the next state that the row, or every reading of
+  the x, gives.
+- A reset from x takes the slowest clear of the Liberty, and an unpowered output is x.
+- Yosys's ``hierarchy -check`` passes on the macro netlist with the kit's and our
+  powered black boxes.
+
+Deliberate test bugs in ``tests/cases/verilog/`` (a hold row removed, the reset ``ifnone``
+removed, a black box without VNB, a model with supplies only) are applied to a copy of
+``verilog/`` and each must be caught.
 
 Results
 -------
@@ -330,9 +364,11 @@ recovery against A, the removal against B_N and the pulse width at 0.01 ns with 
 ngspice deck of its own, 15 % either side of each value. On the schematic netlist of
 ovt_celem2ib_r_ref at tt these were 324 ps, -228 ps and 259 ps, and the deck agreed.
 
-The Verilog UDP takes RESET_B as a third input, with the row ``? ? 0 : ? : 0``. The
-``specify`` block has a path from RESET_B for each ``when``, and the clear and release
-groups under ``A&!B_N`` make one path with both delays. It has no timing checks.
+The Verilog UDP takes RESET_B as a third input, with the row ``? ? 0 : ? : 0``, and an x
+on RESET_B leaves Y = 0 where the other inputs would clear it anyway (``0 1 ? : ? : 0``).
+The ``specify`` block has a path from RESET_B for each ``when``, and the clear and release
+groups under ``A&!B_N`` make one path with both delays. Its ``ifnone`` path gives a reset
+from x the slowest clear. It has no timing checks.
 
 The table gives the figures of the committed Liberty, from the same ``make lib``. Delays
 are at the Verilog point (0.0531 ns, 3.57 fF), and the fall is the slowest of the three

@@ -337,9 +337,9 @@ def test_reset_verilog_models_the_clear(reset_results, cell_table, tmp_path):
     write_verilog(liberty, tmp_path / "verilog")
     text = (tmp_path / "verilog" / f"{CELL}.v").read_text()
     assert f"{CELL}_udp state (IQ, A, B_N, RESET_B);" in text
-    rows = re.findall(r"^\s+([01?] [01?] [01?] : [01?] : [01?-]) ;", text, re.M)
-    assert rows == ["? ? 0 : ? : 0", "1 0 1 : ? : 1", "0 1 1 : ? : 0", "0 0 1 : ? : -",
-                    "1 1 1 : ? : -"]
+    rows = re.findall(r"^\s+([01?b] [01?b] [01?b] : [01?b] : [01x]) ;", text, re.M)
+    assert rows == ["? ? 0 : ? : 0", "0 1 ? : ? : 0", "1 0 1 : ? : 1",
+                    "0 ? ? : 0 : 0", "? 0 1 : 1 : 1", "? 1 ? : 0 : 0", "1 ? 1 : 1 : 1"]
 
     # The clear and the plain release arc under A & !B_N make one path.
     result = json.loads((reset_results / CORNER / f"{CELL}.json").read_text())

@@ -43,18 +43,54 @@ The build expects these on `PATH`, with the sky130A PDK in `$PDK_ROOT` (default 
 | OpenROAD | placement and routing of the ring macro |
 | KLayout (Python module in `$PYTHON_EXE`) | merging the macro's GDS |
 | ngspice | characterisation and testbenches |
+| Icarus Verilog (`iverilog`, `vvp`) | gate-level tests of the Verilog models beside the kit's |
+| `patch` | applies the deliberate test bugs in `tests/cases/` to copies |
 | Python 3 with pytest and numpy | own checks and their tests |
 
-signoff also calls Yosys and OpenSTA to read the Liberty.
+signoff also calls Yosys and OpenSTA to read the Liberty. The model tests call Yosys to check
+the macro's ports against the black boxes.
 
 `.ci/run` installs what it needs and runs `make test` on a clean clone.
 
 ## Using the Liberty and Verilog
 
-`lib/ovtempo__tt_085C_1v80.lib` and `lib/ovtempo__ss_085C_1v80.lib` hold every cell
-(ovt_celem2 and ovt_celem2ib_r, each in the ref and lowvar sizings). The C-elements are
-`statetable` cells, which Yosys reads only as black boxes, so read them with
-`read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib` Yosys refuses the
-file. OpenSTA reads it as it is. `verilog/<cell>.v` models each cell with a state-holding
-UDP and a `specify` block whose delays are the tt tables at input slew 0.0531 ns and load
-3.57 fF. How the tables are made is described in `doc/characterisation.rst`.
+| view | files | notes |
+|---|---|---|
+| LEF | `lef/<cell>.lef` | written by Magic |
+| Liberty | `lib/ovtempo__tt_085C_1v80.lib`, `lib/ovtempo__ss_085C_1v80.lib` | every cell; the C-elements are `statetable` cells |
+| Verilog model | `verilog/<cell>.v` | a state-holding UDP and a `specify` block with delays from one table point; power pins are ports under `USE_POWER_PINS`, as in the kit's models |
+| powered black boxes | `verilog/blackbox/ovtempo__blackbox_pp.v` | every cell with its power pins, for Yosys beside the kit's `sky130_fd_sc_hd__blackbox_pp.v` |
+
+The Liberty files hold every cell (ovt_celem2 and ovt_celem2ib_r, each in the ref and
+lowvar sizings). The C-elements are `statetable` cells, which Yosys reads only as black
+boxes, so read them with `read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib`
+Yosys refuses the file. OpenSTA reads it as it is. A Liberty read with `-lib` gives no power
+ports, so a powered netlist is checked against the black-box file instead:
+
+    read_verilog $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v
+    read_verilog verilog/blackbox/ovtempo__blackbox_pp.v
+    read_verilog block/ovtempo_rings.v
+    hierarchy -check -top ovtempo_rings
+
+The Verilog models simulate in Icarus beside the kit's, powered or not:
+
+    iverilog -g2012 -gspecify -DFUNCTIONAL -DUSE_POWER_PINS -DUNIT_DELAY=#1 \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v \
+        verilog/*.v block/ovtempo_rings.v your_testbench.v
+
+With `USE_POWER_PINS` an output is x unless VPWR is 1 and VGND is 0, as in the kit's
+models. An x on one input of a C-element holds its output wherever the other input agrees
+with the held value, and RESET_B clears the node from x too.
+
+Every `specify` delay is the tt table value at input slew 0.0531 ns and load 3.57 fF, so a
+gate-level run gives the order of events, not the period. In Icarus, with the kit's cells at
+zero delay, the STRs of the macro run at 2.358 ns (str_ref) and 11.982 ns (str_lowvar),
+which is 0.525 and 0.591 of the periods of the extracted macro in ngspice at tt (4.488 and
+20.28 ns, Rings bench, section Results). The Icarus figures come from
+`tests/test_verilog_models.py::test_str_from_x_through_reset` (Icarus 13.0). Each stage there
+fires from A, once under each level of B_N, so the period is twice the sum of those two A
+arcs, and `test_str_period_is_twice_the_two_data_arcs` holds it to that. ovt_celem2 has no
+reset, so a Muller pipeline of it that starts at x stays x in simulation.
+
+How the tables are made is described in `doc/characterisation.rst`.
