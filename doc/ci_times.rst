@@ -3,7 +3,7 @@ CI step times
 
 The architecture budgets CI at about 52 minutes on two cores. Each issue measures the
 steps that exist and writes them here. The table below comes from one run of ``.ci/run``
-on two cores of an 8-core machine, in a fresh clone of commit a0311a4 beside the shared
+on two cores of an 8-core machine, in a fresh clone of commit 91b4a1f beside the shared
 folder, as ``taskset -c 0,1 /usr/bin/time -v env -i PATH="$PATH" HOME=<empty folder>
 CI=true bash .ci/run``. Build step times are the write times of each step's outputs in
 that clone, counted from the moment the clone was made, so they include the installs. The
@@ -21,52 +21,58 @@ parallel.
    * - layouts, LEF, extraction (18 cells)
      - 4
      - 2 min
-     - 4 cells: both Magic runs done 10 s after the clone was made, installs included, and
-       the extraction at 82 s, after the first kit session and OpenROAD had taken both
+     - 4 cells: both Magic runs done 11 s after the clone was made, installs included, and
+       the extraction at 81 s, after the first kit session and OpenROAD had taken both
        slots
    * - characterisation, tt and ss
      - 22
      - 11 min
-     - 4 cells at tt and ss, longest first: the ovt_celem2ib_r_lowvar sessions done at 343
-       and 408 s, ovt_celem2ib_r_ref at 560 and 618 s, the last ovt_celem2 session at
-       719 s. Both Liberty files written at 720 s
+     - 4 cells at tt and ss, longest first: the ovt_celem2ib_r_lowvar sessions done at 363
+       and 476 s, ovt_celem2ib_r_ref at 580 and 670 s, the last ovt_celem2 session at
+       762 s. Both Liberty files written by 763 s
    * - macro, OpenROAD, and its flat Magic extraction
      - 8
      - 7 min
-     - OpenROAD done at 78 s, merged GDS at 79 s, Magic's flat extraction at 110 s
+     - OpenROAD done at 75 s, merged GDS at 76 s, Magic's flat extraction at 107 s
    * - charcheck: four kit cells at tt_025C_1v80, characterised and checked
      - 4
      - 2 min
-     - four sessions done from 27 to 79 s, then ``signoff run signoff/charcheck.toml``, whose
-       longest check (arcs) took 5 s
+     - four sessions done from 27 to 75 s, then ``signoff run signoff/charcheck.toml``, whose
+       longest check (arcs) took 8 s
    * - signoff drawn and routed checks
      - 10
      - 5 min
-     - DRC 37 s, routed 32 s, abutment 26 s, the others 4 s or less
+     - DRC 13 s, routed 40 s, abutment 51 s, the others 5 s or less
    * - signoff logic and arcs, tt and ss
      - 10
      - 5 min
-     - logic 115 s, arcs 126 s
+     - logic 170 s, arcs 185 s
    * - benches: hold, rtz, rings (5 min a corner), mismatch (8 samples)
      - 20
      - 10 min
-     - hold and rings: the spec check took 110 s for both corners, in which the rings bench
-       took 1.22 min at tt and 1.13 min at ss (five rings and chains each)
+     - hold and rings: the spec check took 168 s for both corners, in which the rings bench
+       took 1.96 min at tt and 1.93 min at ss (five rings and chains each)
    * - faults: four replays, the swapped code rebuilding the macro and replaying rings
      - 18
      - 9 min
-     - two replays (open feedback, swapped inputs): 14 s
+     - two replays (open feedback, swapped inputs): 22 s
    * - pytest
      - 1
      - 1 min
-     - 333 s, most of it in ngspice runs of the characteriser, hold, reset and rings tests
+     - 418 s, most of it in ngspice runs of the characteriser, hold, reset and rings tests.
+       The Icarus and Yosys tests of the Verilog models took 12 s of it on one core, run
+       alone
 
-On two cores the whole ``.ci/run`` took 20 min 1 s wall and 34.5 CPU minutes. The
-architecture records 41.6 minutes, 34 of them characterising, for the first 2-core run
-with these four cells. ``make test`` builds everything, then runs pytest, then the two
-signoff runs, so pytest (5.6 minutes on one core) and signoff follow the characterisation. The same commit on six
-cores of the machine (``taskset -c 2-7``) took 12 min 57 s wall and 37.0 CPU minutes. The
-rings bench's ``minutes`` is 5, over four times its time at ss on two cores.
+On two cores the whole ``.ci/run`` took 23 min 22 s wall and 39.9 CPU minutes. The same
+measurement on commit a0311a4, which had no Verilog model tests, took 20 min 1 s and 34.5
+CPU minutes. The model tests account for about 12 s of the difference, and the rest is the
+spread of CPU time on this machine (section Characterisation sessions). The architecture
+records 41.6 minutes, 34 of them characterising, for the first 2-core run with these four
+cells. ``make test`` builds everything, then runs pytest, then the two
+signoff runs, so pytest (7.0 minutes on one core) and signoff follow the characterisation.
+Commit a0311a4 on six cores of the machine (``taskset -c 2-7``) took 12 min 57 s wall and
+37.0 CPU minutes. The rings bench's ``minutes`` is 5, 2.6 times its time at ss on two
+cores.
 
 Characterisation sessions
 -------------------------
