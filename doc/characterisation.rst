@@ -183,7 +183,7 @@ The UDP rows are worked out from the statetable rather than copied from it. For 
 combination of 0, 1 and x on the inputs and the held node, ``char/verilog.py`` reads each x
 as both 0 and 1, and a row is written where every reading gives the same next state. Rows
 are then merged into ``?`` where the next state allows. An x on A thus holds Y = 0 while
-B = 0 (``? 0 : 0 : 0``), as the transistors do, where a copy of the statetable rows would
+B = 0 (``? 0 : 0 : 0``), as a C-element does, where a copy of the statetable rows would
 give x. Combinations left out give x.
 
 Power pins are ports under ``USE_POWER_PINS`` and supplies otherwise, in one model, and

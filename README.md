@@ -88,9 +88,13 @@ gate-level run gives the order of events, not the period. In Icarus, with the ki
 zero delay, the STRs of the macro run at 2.358 ns (str_ref) and 11.982 ns (str_lowvar),
 which is 0.525 and 0.591 of the periods of the extracted macro in ngspice at tt (4.488 and
 20.28 ns, Rings bench, section Results). The Icarus figures come from
-`tests/test_verilog_models.py::test_str_from_x_through_reset` (Icarus 13.0). Each stage there
-fires from A, once under each level of B_N, so the period is twice the sum of those two A
-arcs, and `test_str_period_is_twice_the_two_data_arcs` holds it to that. ovt_celem2 has no
-reset, so a Muller pipeline of it that starts at x stays x in simulation.
+`tests/test_verilog_models.py::test_str_from_x_through_reset` (Icarus 13.0, commit
+91b4a1f, recorded in `tests/cases/verilog/str_run.out`). Each stage there fires from A, once
+under each level of B_N, so the period is twice the sum of those two A arcs, and
+`test_str_period_is_twice_the_two_data_arcs` holds it to that.
+
+ovt_celem2 has no reset, so a Muller pipeline of it that starts at x stays x in simulation.
+A copy of the STR testbench that printed the macro's ref Muller pipeline, with its request
+and acknowledge inputs held low, showed x on all four stages 500 ns after release.
 
 How the tables are made is described in `doc/characterisation.rst`.
