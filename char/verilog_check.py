@@ -155,6 +155,8 @@ def str_report(lines, rings, tokens=3, cycles=20):
 
 # statetables
 
+# char/verilog.py has its own version of this for writing the UDP. The check keeps a
+# separate one so that a slip in the generator's cannot pass its own test.
 def ternary_next(table, values, held):
     """The next state that every 0/1 reading of the x inputs and held state agrees on, else x."""
     unknown = [index for index, value in enumerate(values) if value == "x"]
@@ -382,8 +384,8 @@ def power_good(models, cell, inputs, output, folder):
              "    initial begin",
              "        vpwr = 1'b1;", "        vgnd = 1'b0;",
              *(f"        {pin.lower()} = 1'b0;" for pin in inputs)]
-    for step in ("", "vpwr = 1'b0;", "vpwr = 1'b1;", "vgnd = 1'b1;"):
-        lines += [f"        #{STEP_NS} {step}", f"        #{STEP_NS} $display(\"change %.3f %b\", "
+    for step in (";", " vpwr = 1'b0;", " vpwr = 1'b1;", " vgnd = 1'b1;"):
+        lines += [f"        #{STEP_NS}{step}", f"        #{STEP_NS} $display(\"change %.3f %b\", "
                   "$realtime, out);"]
     lines += ['        $display("end");', "        $finish;", "    end", "endmodule"]
     folder = Path(folder)

@@ -206,8 +206,8 @@ with its power pins, for Yosys.
   powered black boxes.
 
 Deliberate test bugs in ``tests/cases/verilog/`` (a hold row removed, the reset ``ifnone``
-removed, a black box without VNB, a model with supplies only) are applied to a copy of
-``verilog/`` and each must be caught.
+removed or 2 ps slow against the 1 ps the check allows, a black box without VNB, a model
+with supplies only) are applied to a copy of ``verilog/`` and each must be caught.
 
 Results
 -------

@@ -185,8 +185,9 @@ def test_reset_from_x_takes_the_slowest_clear(name, powered, tmp_path):
     assert delay == pytest.approx(max(reset_delays(name)), abs=0.001)
 
 
-def test_reset_without_ifnone_is_found(tmp_path):
-    copy = planted(tmp_path, "no_reset_ifnone.patch")
+@pytest.mark.parametrize("patch", ["no_reset_ifnone.patch", "slow_reset_ifnone.patch"])
+def test_wrong_reset_from_x_is_found(patch, tmp_path):
+    copy = planted(tmp_path, patch)
     name = "ovt_celem2ib_r_ref"
     _, inputs, output = cell_of(TT_LIBERTY, name)
     delay = check.reset_from_x([copy / f"{name}.v"], name, inputs, output, "RESET_B", tmp_path)
