@@ -60,8 +60,8 @@ parallel.
      - 1
      - 1 min
      - 418 s, most of it in ngspice runs of the characteriser, hold, reset and rings tests.
-       The Icarus and Yosys tests of the Verilog models took 12 s of it on one core, run
-       alone
+       The Icarus and Yosys tests of the Verilog models took 12.6 s when run alone on one
+       core
 
 On two cores the whole ``.ci/run`` took 23 min 22 s wall and 39.9 CPU minutes. The same
 measurement on commit a0311a4, which had no Verilog model tests, took 20 min 1 s and 34.5
