@@ -101,12 +101,20 @@ lib: $(OUR_JSON) $(BUILT_LIB) $(BUILD)/verilog/.done
 
 charcheck: $(CHARCHECK_LIB)
 
-# one session for each of our cells at tt, with its CPU time, runs, time points and memory;
-# a benchmark, not a test
-bench-char: $(BUILD)/extracted/.done
+# one session for each of our cells at each corner, with its CPU time, runs, time points
+# and memory; a benchmark, not a test. A cell not drawn yet runs on its schematic:
+#   make bench-char BENCH_CELLS=ovt_wchb_ref BENCH_NETLISTS='cells/{cell}.cdl' \
+#       BENCH_CORNERS="tt_085C_1v80 ss_085C_1v80"
+BENCH_CELLS ?= $(LONGEST_FIRST)
+BENCH_CORNERS ?= tt_085C_1v80
+BENCH_NETLISTS ?= $(abspath $(BUILD))/extracted/{cell}.spice
+BENCH_NEEDS := $(if $(findstring $(BUILD)/extracted,$(BENCH_NETLISTS)),$(BUILD)/extracted/.done)
+bench-char: $(BENCH_NEEDS)
 	rm -rf $(BUILD)/bench-char
-	python3 char/bench.py --corner tt_085C_1v80 --dir $(BUILD)/bench-char \
-	    --netlists '$(abspath $(BUILD))/extracted/{cell}.spice' $(LONGEST_FIRST)
+	pids=; for corner in $(BENCH_CORNERS); do \
+	    python3 char/bench.py --corner $$corner --dir $(BUILD)/bench-char/$$corner \
+	        --netlists '$(abspath $(BENCH_NETLISTS))' $(BENCH_CELLS) & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # every value of the committed Liberty against a fresh build, table by table
 compare-lib: $(BUILT_LIB)

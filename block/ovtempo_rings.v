@@ -1,4 +1,5 @@
-// Muller pipelines, STRs of ovt_celem2ib_r, a kit ring and two kit chains, for the ring macro
+// Muller and WCHB pipelines, STRs of ovt_celem2ib_r, a kit ring and two kit chains, for the
+// ring macro
 
 module ovtempo_rings (
     VPWR,
@@ -21,6 +22,20 @@ module ovtempo_rings (
     rpipe_lowvar_reset_b,
     rpipe_lowvar_req_out,
     rpipe_lowvar_ack_out,
+    wpipe_ref_l_t,
+    wpipe_ref_l_f,
+    wpipe_ref_r_e,
+    wpipe_ref_reset_b,
+    wpipe_ref_r_t,
+    wpipe_ref_r_f,
+    wpipe_ref_l_e,
+    wpipe_lowvar_l_t,
+    wpipe_lowvar_l_f,
+    wpipe_lowvar_r_e,
+    wpipe_lowvar_reset_b,
+    wpipe_lowvar_r_t,
+    wpipe_lowvar_r_f,
+    wpipe_lowvar_l_e,
     str_ref_reset_b,
     str_ref_out,
     str_lowvar_reset_b,
@@ -57,6 +72,22 @@ module ovtempo_rings (
   input  rpipe_lowvar_reset_b;
   output rpipe_lowvar_req_out;
   output rpipe_lowvar_ack_out;
+
+  input  wpipe_ref_l_t;
+  input  wpipe_ref_l_f;
+  input  wpipe_ref_r_e;
+  input  wpipe_ref_reset_b;
+  output wpipe_ref_r_t;
+  output wpipe_ref_r_f;
+  output wpipe_ref_l_e;
+
+  input  wpipe_lowvar_l_t;
+  input  wpipe_lowvar_l_f;
+  input  wpipe_lowvar_r_e;
+  input  wpipe_lowvar_reset_b;
+  output wpipe_lowvar_r_t;
+  output wpipe_lowvar_r_f;
+  output wpipe_lowvar_l_e;
 
   input  str_ref_reset_b;
   output str_ref_out;
@@ -879,6 +910,200 @@ module ovtempo_rings (
   sky130_fd_sc_hd__inv_1 kit_chain_inv5 (
     .A(kit_chain_n4),
     .Y(kit_chain_out),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // ref WCHB pipeline
+  wire wpipe_ref_t0;
+  wire wpipe_ref_t1;
+  wire wpipe_ref_t2;
+  wire wpipe_ref_t3;
+  wire wpipe_ref_f0;
+  wire wpipe_ref_f1;
+  wire wpipe_ref_f2;
+  wire wpipe_ref_f3;
+  wire wpipe_ref_e0;
+  wire wpipe_ref_e1;
+  wire wpipe_ref_e2;
+  wire wpipe_ref_e3;
+
+  ovt_wchb_ref wpipe_ref_stage0 (
+    .L_T(wpipe_ref_l_t),
+    .L_F(wpipe_ref_l_f),
+    .R_E(wpipe_ref_e1),
+    .RESET_B(wpipe_ref_reset_b),
+    .R_T(wpipe_ref_t0),
+    .R_F(wpipe_ref_f0),
+    .L_E(wpipe_ref_e0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_ref wpipe_ref_stage1 (
+    .L_T(wpipe_ref_t0),
+    .L_F(wpipe_ref_f0),
+    .R_E(wpipe_ref_e2),
+    .RESET_B(wpipe_ref_reset_b),
+    .R_T(wpipe_ref_t1),
+    .R_F(wpipe_ref_f1),
+    .L_E(wpipe_ref_e1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_ref wpipe_ref_stage2 (
+    .L_T(wpipe_ref_t1),
+    .L_F(wpipe_ref_f1),
+    .R_E(wpipe_ref_e3),
+    .RESET_B(wpipe_ref_reset_b),
+    .R_T(wpipe_ref_t2),
+    .R_F(wpipe_ref_f2),
+    .L_E(wpipe_ref_e2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_ref wpipe_ref_stage3 (
+    .L_T(wpipe_ref_t2),
+    .L_F(wpipe_ref_f2),
+    .R_E(wpipe_ref_r_e),
+    .RESET_B(wpipe_ref_reset_b),
+    .R_T(wpipe_ref_t3),
+    .R_F(wpipe_ref_f3),
+    .L_E(wpipe_ref_e3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_ref_tbuf (
+    .A(wpipe_ref_t3),
+    .X(wpipe_ref_r_t),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_ref_fbuf (
+    .A(wpipe_ref_f3),
+    .X(wpipe_ref_r_f),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_ref_ebuf (
+    .A(wpipe_ref_e0),
+    .X(wpipe_ref_l_e),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // lowvar WCHB pipeline
+  wire wpipe_lowvar_t0;
+  wire wpipe_lowvar_t1;
+  wire wpipe_lowvar_t2;
+  wire wpipe_lowvar_t3;
+  wire wpipe_lowvar_f0;
+  wire wpipe_lowvar_f1;
+  wire wpipe_lowvar_f2;
+  wire wpipe_lowvar_f3;
+  wire wpipe_lowvar_e0;
+  wire wpipe_lowvar_e1;
+  wire wpipe_lowvar_e2;
+  wire wpipe_lowvar_e3;
+
+  ovt_wchb_lowvar wpipe_lowvar_stage0 (
+    .L_T(wpipe_lowvar_l_t),
+    .L_F(wpipe_lowvar_l_f),
+    .R_E(wpipe_lowvar_e1),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t0),
+    .R_F(wpipe_lowvar_f0),
+    .L_E(wpipe_lowvar_e0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_lowvar wpipe_lowvar_stage1 (
+    .L_T(wpipe_lowvar_t0),
+    .L_F(wpipe_lowvar_f0),
+    .R_E(wpipe_lowvar_e2),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t1),
+    .R_F(wpipe_lowvar_f1),
+    .L_E(wpipe_lowvar_e1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_lowvar wpipe_lowvar_stage2 (
+    .L_T(wpipe_lowvar_t1),
+    .L_F(wpipe_lowvar_f1),
+    .R_E(wpipe_lowvar_e3),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t2),
+    .R_F(wpipe_lowvar_f2),
+    .L_E(wpipe_lowvar_e2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_lowvar wpipe_lowvar_stage3 (
+    .L_T(wpipe_lowvar_t2),
+    .L_F(wpipe_lowvar_f2),
+    .R_E(wpipe_lowvar_r_e),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t3),
+    .R_F(wpipe_lowvar_f3),
+    .L_E(wpipe_lowvar_e3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_lowvar_tbuf (
+    .A(wpipe_lowvar_t3),
+    .X(wpipe_lowvar_r_t),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_lowvar_fbuf (
+    .A(wpipe_lowvar_f3),
+    .X(wpipe_lowvar_r_f),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_lowvar_ebuf (
+    .A(wpipe_lowvar_e0),
+    .X(wpipe_lowvar_l_e),
     .VPWR(VPWR),
     .VGND(VGND),
     .VPB(VPWR),

@@ -5,12 +5,16 @@ from session import CharError
 
 
 def plan_arcs(logic, arcs):
-    """Every (pin, when, output edge) with the side states that switch the output."""
+    """Every (pin, output, when, output edge) with the side states that switch the output.
+    Each side also holds every output's level before and after the edge."""
     planned = []
     for arc in arcs:
         pin = arc["pin"]
+        output = arc.get("output", logic.output)
         if pin not in logic.inputs:
             raise CharError(f"arc pin {pin} is not an input")
+        if output not in logic.outputs:
+            raise CharError(f"arc output {output} is not an output")
         condition = Expression(arc["when"]) if arc.get("when") else None
         if condition and pin in condition.names():
             raise CharError(f"arc {pin}: its when names the pin itself")
@@ -22,25 +26,39 @@ def plan_arcs(logic, arcs):
                 before = dict(side, **{pin: 0 if pin_edge == "rise" else 1})
                 after = dict(side, **{pin: 1 - before[pin]})
                 for state in logic.stable_states(before):
-                    _, out_before = logic.settle(before, state)
-                    state_after, out_after = logic.settle(after, state)
-                    if out_before == out_after:
+                    _, levels_before = logic.settle_all(before, state)
+                    state_after, levels_after = logic.settle_all(after, state)
+                    if levels_before[output] == levels_after[output]:
                         continue
-                    out_edge = "rise" if out_after else "fall"
+                    out_edge = "rise" if levels_after[output] else "fall"
                     by_edge.setdefault(out_edge, []).append(
                         {"pin_edge": pin_edge, "before": before, "state": state,
-                         "after_state": state_after, "out_before": out_before})
+                         "after_state": state_after, "out_before": levels_before[output],
+                         "levels_before": levels_before, "levels_after": levels_after})
         if not by_edge:
-            raise CharError(f"arc {pin} when {arc.get('when')}: the output never switches")
+            raise CharError(f"arc {pin} to {output} when {arc.get('when')}: "
+                            f"the output never switches")
         senses = {"positive_unate" if side["pin_edge"] == out_edge else "negative_unate"
                   for out_edge, sides in by_edge.items() for side in sides}
         if len(senses) != 1:
-            raise CharError(f"arc {pin} when {arc.get('when')} is not unate")
+            raise CharError(f"arc {pin} to {output} when {arc.get('when')} is not unate")
         sense = senses.pop()
         for out_edge in sorted(by_edge):
-            planned.append({"pin": pin, "when": arc.get("when"), "out_edge": out_edge,
-                            "sense": sense, "sides": by_edge[out_edge]})
+            planned.append({"pin": pin, "output": output, "when": arc.get("when"),
+                            "out_edge": out_edge, "sense": sense, "sides": by_edge[out_edge]})
     return planned
+
+
+def switching(side):
+    """(output, edge) of every output that an edge from this side state switches."""
+    return [(pin, "rise" if side["levels_after"][pin] else "fall")
+            for pin in side["levels_before"]
+            if side["levels_before"][pin] != side["levels_after"][pin]]
+
+
+def edge_key(pin, side):
+    """The edge itself: its pin, the vector before it and the state."""
+    return pin, tuple(sorted(side["before"].items())), side["state"]
 
 
 def after_vector(planned, side):
@@ -76,6 +94,27 @@ def pair_arcs(planned, sides):
         else:
             groups.append([(first, sides[first][0]), (partner, sides[partner][0])])
             used.update((first, partner))
+    return groups
+
+
+def edge_groups(planned, sides):
+    """The runs of a session: pair_arcs' groups, each arc's side turned into an edge that
+    measures every output it switches. An edge that an earlier group already runs is
+    measured there, so arcs of several outputs share one transient. Each edge lists the
+    (arc index, side) that it serves."""
+    edges, groups = {}, []
+    for group in pair_arcs(planned, sides):
+        kept = []
+        for number, side in group:
+            key = edge_key(planned[number]["pin"], side)
+            if key in edges:
+                edges[key]["uses"].append((number, side))
+                continue
+            edges[key] = {"pin": planned[number]["pin"], "side": side,
+                          "outputs": switching(side), "uses": [(number, side)]}
+            kept.append(edges[key])
+        if kept:
+            groups.append(kept)
     return groups
 
 

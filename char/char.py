@@ -12,7 +12,8 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from arcs import keep_slowest, pair_arcs, plan_arcs, slowest_sides  # noqa: E402,F401
+from arcs import (edge_groups, edge_key, keep_slowest, pair_arcs, plan_arcs,  # noqa: E402,F401
+                  slowest_sides, switching)
 from logic import CellLogic, LogicError, when_text  # noqa: E402
 from libertyread import read_grid  # noqa: E402
 from search import bracket, greatest, least_by_margin, least_passing  # noqa: E402,F401
@@ -109,7 +110,8 @@ def load_tables(cells_file=HERE / "cells.toml", corners_file=HERE / "corners.tom
 
 
 def cell_logic(spec):
-    return CellLogic(spec["inputs"], spec["output"], function=spec.get("function"),
+    return CellLogic(spec["inputs"], spec.get("outputs", spec.get("output")),
+                     function=spec.get("function"),
                      statetable=spec.get("statetable"),
                      state_function=spec.get("state_function"))
 
@@ -171,12 +173,12 @@ def net(name):
 def write_deck(workdir, cell, spec, corner, netlist, ports, logic, held=()):
     pdk = expand("$PDK_ROOT")
     supply = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-    known = set(logic.inputs) | {logic.output} | set(supply)
+    known = set(logic.inputs) | set(logic.outputs) | set(supply)
     unknown = [port for port in ports if port not in known]
     if unknown:
         raise CharError(f"{cell}: ports {unknown} are neither pins nor supplies")
     # a measure named as a node hides that node's vector from every later measure
-    clashes = {net(pin) for pin in logic.inputs + [logic.output]} & MEASURE_NAMES
+    clashes = {net(pin) for pin in logic.inputs + logic.outputs} & MEASURE_NAMES
     if clashes:
         raise CharError(f"{cell}: pins {sorted(clashes)} are named as measures")
     connections = " ".join(supply.get(port, net(port)) for port in ports)
@@ -192,7 +194,8 @@ def write_deck(workdir, cell, spec, corner, netlist, ports, logic, held=()):
     ]
     for pin in logic.inputs:
         lines.append(f"vin_{net(pin)} {net(pin)} 0 pwl(0 0 1n 0)")
-    lines.append(f"cload {net(logic.output)} 0 1f")
+    # every output carries the load, as signoff's arcs check loads them
+    lines += [f"cload_{net(pin)} {net(pin)} 0 1f" for pin in logic.outputs]
     # The charge that the supply and each input source deliver is integrated by ngspice
     # itself, on a 1 F capacitor for each. Integrating the saved currents afterwards misses
     # how a step at a breakpoint was taken, and at a 20 ps step a fast edge's supply charge
@@ -278,12 +281,13 @@ class Characteriser:
         self.inner = inner_nets(netlist, cell)
         workdir.mkdir(parents=True, exist_ok=True)
         self.output = net(self.logic.output)
+        self.outputs = [net(pin) for pin in self.logic.outputs]
         # held at the start of a run from a stored state
-        self.nodes = [f"xdut.{node}" for node in self.inner] + [self.output]
+        self.nodes = [f"xdut.{node}" for node in self.inner] + self.outputs
         self.held = self.nodes if self.logic.has_state else []
         deck = write_deck(workdir, cell, spec, corner, netlist, ports, self.logic, self.held)
-        saved = [f"v({net(pin)})" for pin in self.logic.inputs] + [f"v({self.output})",
-                                                                     "i(vpwr)"]
+        saved = [f"v({net(pin)})" for pin in self.logic.inputs]
+        saved += [f"v({out})" for out in self.outputs] + ["i(vpwr)"]
         saved += [f"i(vin_{net(pin)})" for pin in self.logic.inputs]
         saved += ["v(meter_supply)"] + [f"v(meter_{net(pin)})" for pin in self.logic.inputs]
         saved += [f"v(xdut.{node})" for node in self.inner]
@@ -292,58 +296,77 @@ class Characteriser:
         self.leads = {}
         self.rests = {}
 
+    def load_commands(self, load):
+        return [f"alter cload_{out} = {load:.6g}" for out in self.outputs]
+
+    def levels_of(self, level):
+        """Every output's level: a level of the first output alone, or a map of them."""
+        if isinstance(level, dict):
+            return {net(pin): value for pin, value in level.items()}
+        return {self.output: level}
+
     # stored states
 
     def start_state(self, path, level):
-        """The voltage of each held node at the end of a path, where the output is at level,
-        from one run through it at the coarsest step, or None for a path that is its own
-        operating point."""
+        """The voltage of each held node at the end of a path, where the outputs are at their
+        levels (a level of the first output, or a map of every output's), from one run
+        through it at the coarsest step, or None for a path that is its own operating
+        point."""
         if len(path) == 1:
             return None
         key = path_key(path)
         if key in self.starts:
             return self.starts[key]
-        vdd, out = self.vdd, self.output
+        vdd = self.vdd
+        levels = self.levels_of(level)
         minimum_ramp = 0.01e-9 / (SLEW_HIGH - SLEW_LOW)
         lead = LEAD_NS * 1e-9
         step = MAX_STEP_PS * 1e-12
         for _ in range(SETTLE_TRIES):
             times = [lead * k for k in range(1, len(path))]
             end = lead * len(path)
-            commands = ["alter cload = 1e-15"] + self.force_commands()
+            commands = self.load_commands(1e-15) + self.force_commands()
             commands += pwl_commands(self.logic, path, times,
                                      [minimum_ramp] * (len(path) - 1), vdd)
             self.session.run(commands)
             self.session.tran(stop_time(end, step), step)
             quiet = end - lead / 2
             capture = end - FIRST_EVENT_NS * 1e-9
-            commands = [f"meas tran vpremin min v({out}) from={quiet:.12g} to={end:.12g}",
-                        f"meas tran vpremax max v({out}) from={quiet:.12g} to={end:.12g}"]
+            commands, names = [], []
+            for number, out in enumerate(levels):
+                suffix = "" if number == 0 else str(number)
+                commands += [
+                    f"meas tran vpremin{suffix} min v({out}) from={quiet:.12g} to={end:.12g}",
+                    f"meas tran vpremax{suffix} max v({out}) from={quiet:.12g} to={end:.12g}"]
+                names += [f"vpremin{suffix}", f"vpremax{suffix}"]
             commands += self.quiet_commands("n", quiet, end)
             commands += [f"meas tran held{number} find v({node}) at={capture:.12g}"
                          for number, node in enumerate(self.held)]
             lines = self.session.run(commands, check_errors=False)
-            values = parse_measures(lines, ["vpremin", "vpremax"] + [
+            values = parse_measures(lines, names + [
                 f"held{number}" for number in range(len(self.held))])
-            if max(abs(values["vpremin"] - vdd * level),
-                   abs(values["vpremax"] - vdd * level)) > LEVEL_MARGIN * vdd \
-                    or not nodes_quiet(self.node_moves(lines, "n"), lead / 2, vdd):
+            off = False
+            for number, (out, wanted) in enumerate(levels.items()):
+                suffix = "" if number == 0 else str(number)
+                off |= max(abs(values[f"vpremin{suffix}"] - vdd * wanted),
+                           abs(values[f"vpremax{suffix}"] - vdd * wanted)) > LEVEL_MARGIN * vdd
+            if off or not nodes_quiet(self.node_moves(lines, "n"), lead / 2, vdd):
                 lead *= 2
                 continue
             self.starts[key] = [values[f"held{number}"] for number in range(len(self.held))]
             self.leads[key] = lead
             return self.starts[key]
-        raise CharError(f"{self.cell}: output or inner nodes not settled along {path} "
+        raise CharError(f"{self.cell}: outputs or inner nodes not settled along {path} "
                         f"in {SETTLE_TRIES} tries")
 
     def resting(self, side):
         """The voltage of every node at the start of a run of one side state alone."""
         path = self.logic.path_to(side["before"], side["state"])
         if len(path) > 1:
-            return self.start_state(path, side["out_before"])
+            return self.start_state(path, side.get("levels_before", side["out_before"]))
         key = path_key(path)
         if key not in self.rests:
-            commands = ["alter cload = 1e-15"] + self.force_commands()
+            commands = self.load_commands(1e-15) + self.force_commands()
             commands += pwl_commands(self.logic, path, [], [], self.vdd)
             self.session.run(commands)
             self.session.tran(stop_time(FIRST_EVENT_NS * 1e-9, 1e-12), 1e-12)
@@ -395,7 +418,7 @@ class Characteriser:
         ramps = [minimum_ramp] * (len(vectors) - 2) + [edge_ramp]
         edge = times[-1]
         stop = stop_time(edge + edge_ramp + settle, step)
-        commands = [f"alter cload = {load:.6g}"] + self.force_commands()
+        commands = self.load_commands(load) + self.force_commands()
         commands += pwl_commands(self.logic, vectors, times, ramps, self.vdd)
         self.session.run(commands)
         return edge, self.session.tran(stop, step)
@@ -406,41 +429,46 @@ class Characteriser:
         for vector in logic.vectors():
             for state in logic.stable_states(vector):
                 path = logic.path_to(vector, state)
-                _, out = logic.settle(vector, state)
+                _, levels = logic.settle_all(vector, state)
                 hold = LEAK_HOLD_MS * 1e-3
                 vectors = path + [dict(vector)]
                 edge, stop = self.transient(vectors, 0.01e-9, hold, 0.0005e-12,
                                             hold / 100, LEAK_LEAD_NS * 1e-9)
                 commands = [
-                    f"meas tran ileak avg i(vpwr) from={edge + hold * 0.9:.9g} to={stop:.9g}",
-                    f"meas tran vout find v({self.output}) at={stop:.9g}",
-                ]
+                    f"meas tran ileak avg i(vpwr) from={edge + hold * 0.9:.9g} to={stop:.9g}"]
+                # At this step the trapezoidal rule can ring on a node from one point to
+                # the next (21 mV each way on ovt_wchb_ref's L_E), so the level is a mean.
+                commands += [f"meas tran vout{number or ''} avg v({net(pin)}) "
+                             f"from={edge + hold * 0.9:.9g} to={stop:.9g}"
+                             for number, pin in enumerate(logic.outputs)]
+                names = [f"vout{number or ''}" for number in range(len(logic.outputs))]
                 values = parse_measures(self.session.run(commands, check_errors=False),
-                                        ["ileak", "vout"])
-                if abs(values["vout"] - self.vdd * out) > LEVEL_MARGIN * self.vdd:
-                    raise CharError(f"{self.cell}: output {values['vout']:.3g} V in leakage "
-                                    f"state {vector} state {state}")
-                names = dict(vector)
+                                        ["ileak"] + names)
+                for pin, name in zip(logic.outputs, names):
+                    if abs(values[name] - self.vdd * levels[pin]) > LEVEL_MARGIN * self.vdd:
+                        raise CharError(f"{self.cell}: output {pin} at {values[name]:.3g} V "
+                                        f"in leakage state {vector} state {state}")
+                known = dict(vector)
                 order = list(logic.inputs)
-                if logic.has_state:
-                    names[logic.output] = out
-                    order.append(logic.output)
-                states.append({"when": when_text(names, order), "vector": vector,
+                for pin in logic.state_outputs:
+                    known[pin] = levels[pin]
+                    order.append(pin)
+                states.append({"when": when_text(known, order), "vector": vector,
                                "state": state, "power": -values["ileak"] * self.vdd})
         return states
 
     # arc runs
 
     def group_point(self, group, slew, load, settles, steps):
-        """One run through the edges of a group of arcs at one grid point. The first edge
-        follows the path to its side state; a second edge is the return of the first pin.
-        settles and steps are each arc's own; the run takes the finest step. A second edge
-        whose nodes do not start within 1 % of the supply of where its own run would start
-        gives None, and must be run alone."""
-        logic, vdd, out = self.logic, self.vdd, self.output
+        """One run through the edges of a group at one grid point. The first edge follows the
+        path to its side state; a second edge is the return of the first pin. Each edge
+        measures every output that it switches. settles and steps are each edge's own; the
+        run takes the finest step. A second edge whose nodes do not start within 1 % of the
+        supply of where its own run would start gives None, and must be run alone."""
+        logic, vdd = self.logic, self.vdd
         first = group[0]["side"]
         volts = self.start_state(logic.path_to(first["before"], first["state"]),
-                                 first["out_before"])
+                                 first.get("levels_before", first["out_before"]))
         vectors = [first["before"]]
         for item in group:
             vectors.append(dict(vectors[-1], **{item["pin"]: 1 - vectors[-1][item["pin"]]}))
@@ -454,7 +482,7 @@ class Characteriser:
             step = self.fixed_step or min(steps)
             waits[0] = FIRST_EVENT_NS * 1e-9
 
-            # times of every edge, and of each arc's window
+            # times of every edge, and of each edge's window
             befores = [waits[0]] + [settle + wait for settle, wait in zip(settles, waits[1:])]
             edges, clock = [], 0.0
             for before, ramp in zip(befores, ramps):
@@ -464,7 +492,7 @@ class Characteriser:
             ends = [edge + edge_ramp + settle for edge, settle in zip(edges, settles)]
             stop = stop_time(ends[-1], step)
 
-            commands = [f"alter cload = {load:.6g}"] + self.force_commands(volts, meters=True)
+            commands = self.load_commands(load) + self.force_commands(volts, meters=True)
             commands += pwl_commands(logic, vectors, edges, ramps, vdd)
             self.session.run(commands)
             stop = self.session.tran(stop, step)
@@ -473,101 +501,132 @@ class Characteriser:
             retry = False
             results = []
             for number, item in enumerate(group):
-                pin, out_edge = net(item["pin"]), item["out_edge"]
-                edge, end, before = edges[number], ends[number], befores[number]
-                after_edge = edge * (1 - 1e-6)
-                quiet = edge - before / 2
-                low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-                back = "fall" if out_edge == "rise" else "rise"
-                pin_edge = item["side"]["pin_edge"]
-                commands = [
-                    f"meas tran dly trig v({pin}) val={vdd / 2:.6g} {pin_edge}=1 "
-                    f"td={after_edge:.9g} targ v({out}) val={vdd / 2:.6g} {out_edge}=1 "
-                    f"td={after_edge:.9g}",
-                    f"meas tran tfirst when v({out})={low * vdd:.6g} {out_edge}=LAST "
-                    f"td={after_edge:.9g} to={end:.12g}",
-                    f"meas tran tsecond when v({out})={high * vdd:.6g} {out_edge}=1 "
-                    f"td={after_edge:.9g}",
-                    f"meas tran tback when v({out})={vdd / 2:.6g} {back}=1 td={after_edge:.9g} "
-                    f"to={end:.12g}",
-                    f"meas tran supplyat find v(meter_supply) at={edge:.12g}",
-                    f"meas tran supplyend find v(meter_supply) at={end:.12g}",
-                    f"meas tran pinat find v(meter_{pin}) at={edge:.12g}",
-                    f"meas tran pinend find v(meter_{pin}) at={end:.12g}",
-                    f"meas tran vpremin min v({out}) from={quiet:.12g} to={edge:.12g}",
-                    f"meas tran vpremax max v({out}) from={quiet:.12g} to={edge:.12g}",
-                    f"meas tran vend find v({out}) at={end:.12g}",
-                    f"meas tran vstart find v({out}) at={edge:.12g}",
-                ]
-                if number:
-                    commands += self.quiet_commands("n", quiet, edge)
-                    commands += [f"meas tran rest{k} find v({node}) at={edge:.12g}"
-                                 for k, node in enumerate(self.nodes)]
-                lines = self.session.run(commands, check_errors=False)
-                values = parse_measures(lines, ["vpremin", "vpremax", "vend"])
-                moves = self.node_moves(lines, "n") if number else {}
-                if number:
-                    found = parse_measures(lines, [f"rest{k}" for k in range(len(self.nodes))])
-                    if not starts_alike([found[f"rest{k}"] for k in range(len(self.nodes))],
-                                        rests[number], vdd):
-                        results.append(None)
-                        continue
-                expected_end = vdd if out_edge == "rise" else 0.0
-                start_level = vdd - expected_end
-
-                # the output at its rail and the inner nodes quiet before the edge
-                if max(abs(values["vpremin"] - start_level),
-                       abs(values["vpremax"] - start_level)) > LEVEL_MARGIN * vdd \
-                        or not nodes_quiet(moves, before / 2, vdd):
-                    if not number:
-                        raise CharError(f"{self.cell}: output not at its rail at the start "
-                                        f"from {vectors[0]}")
+                outcome = self.edge_outcome(item, number, edges[number], ends[number],
+                                            befores[number], slew, load, step,
+                                            rests[number], vectors[0])
+                if outcome is None:
+                    results.append(None)
+                    continue
+                if outcome == "wait":
                     waits[number] = max(2 * waits[number], RETURN_WAIT_NS * 1e-9)
                     retry = True
-                    continue
-                if abs(values["vend"] - expected_end) > LEVEL_MARGIN * vdd:
+                elif outcome == "settle":
                     settles[number] *= 2
                     retry = True
-                    continue
-
-                # An output that comes back through 50 % has no single delay. One that only
-                # glitches through its first slew threshold (a fast input couples into it)
-                # is timed from the last crossing of that threshold.
-                if any(re.match(r"^\s*tback\s*=", line) for line in lines):
-                    raise CharError(f"{self.cell} {item['pin']} {out_edge}: the output turns "
-                                    f"back through {vdd / 2:.3g} V (slew {slew:.3g}, "
-                                    f"load {load:.3g})")
-                values.update(parse_measures(lines, ["dly", "tfirst", "tsecond", "supplyat",
-                                                     "supplyend", "pinat", "pinend", "vstart"]))
-                if not edge < values["tfirst"] < values["tsecond"] < end:
-                    raise CharError(f"{self.cell} {item['pin']} {out_edge}: output edge "
-                                    f"outside its window (slew {slew:.3g}, load {load:.3g})")
-                transition = values["tsecond"] - values["tfirst"]
-                if not self.fixed_step and step > clamp_step(transition) * 1.001:
-                    steps[number] = clamp_step(transition)
+                elif isinstance(outcome, tuple):
+                    steps[number] = outcome[1]
                     retry = True
-                    continue
-                results.append({
-                    "delay": values["dly"],
-                    "transition": transition,
-                    "supply_charge": values["supplyat"] - values["supplyend"],
-                    "pin_charge": abs(values["pinend"] - values["pinat"]),
-                    "swing": values["vend"] - values["vstart"],
-                    "window": end - edge,
-                    "step": step,
-                })
+                else:
+                    results.append(outcome)
             if not retry:
                 return results, settles
-        names = " and ".join(f"{item['pin']} {item['out_edge']}" for item in group)
+        names = " and ".join(item["pin"] + " " + "/".join(f"{pin} {edge}"
+                                                         for pin, edge in item["outputs"])
+                             for item in group)
         raise CharError(f"{self.cell} {names}: no settled run with a fitting step "
                         f"in {SETTLE_TRIES} tries (slew {slew:.3g}, load {load:.3g})")
 
+    def edge_outcome(self, item, number, edge, end, before, slew, load, step, rest, start):
+        """The figures of one edge of a run, or None where a second edge does not start as its
+        own run would, or what must change before the run is taken: "wait" for a longer
+        quiet time before the edge, "settle" for a longer window after it, or ("step", s)
+        for a finer step."""
+        vdd = self.vdd
+        pin = net(item["pin"])
+        after_edge = edge * (1 - 1e-6)
+        quiet = edge - before / 2
+        pin_edge = item["side"]["pin_edge"]
+        commands = [f"meas tran supplyat find v(meter_supply) at={edge:.12g}",
+                    f"meas tran supplyend find v(meter_supply) at={end:.12g}",
+                    f"meas tran pinat find v(meter_{pin}) at={edge:.12g}",
+                    f"meas tran pinend find v(meter_{pin}) at={end:.12g}"]
+        for index, (output, out_edge) in enumerate(item["outputs"]):
+            out, suffix = net(output), "" if index == 0 else str(index)
+            low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+            back = "fall" if out_edge == "rise" else "rise"
+            commands += [
+                f"meas tran dly{suffix} trig v({pin}) val={vdd / 2:.6g} {pin_edge}=1 "
+                f"td={after_edge:.9g} targ v({out}) val={vdd / 2:.6g} {out_edge}=1 "
+                f"td={after_edge:.9g}",
+                f"meas tran tfirst{suffix} when v({out})={low * vdd:.6g} {out_edge}=LAST "
+                f"td={after_edge:.9g} to={end:.12g}",
+                f"meas tran tsecond{suffix} when v({out})={high * vdd:.6g} {out_edge}=1 "
+                f"td={after_edge:.9g}",
+                f"meas tran tback{suffix} when v({out})={vdd / 2:.6g} {back}=1 "
+                f"td={after_edge:.9g} to={end:.12g}",
+                f"meas tran vpremin{suffix} min v({out}) from={quiet:.12g} to={edge:.12g}",
+                f"meas tran vpremax{suffix} max v({out}) from={quiet:.12g} to={edge:.12g}",
+                f"meas tran vend{suffix} find v({out}) at={end:.12g}",
+                f"meas tran vstart{suffix} find v({out}) at={edge:.12g}",
+            ]
+        if number:
+            commands += self.quiet_commands("n", quiet, edge)
+            commands += [f"meas tran rest{k} find v({node}) at={edge:.12g}"
+                         for k, node in enumerate(self.nodes)]
+        lines = self.session.run(commands, check_errors=False)
+        suffixes = ["" if index == 0 else str(index) for index in range(len(item["outputs"]))]
+        values = parse_measures(lines, [f"{name}{suffix}" for suffix in suffixes
+                                        for name in ("vpremin", "vpremax", "vend")])
+        moves = self.node_moves(lines, "n") if number else {}
+        if number:
+            found = parse_measures(lines, [f"rest{k}" for k in range(len(self.nodes))])
+            if not starts_alike([found[f"rest{k}"] for k in range(len(self.nodes))], rest, vdd):
+                return None
+
+        # every output at its rail and the inner nodes quiet before the edge
+        for (output, out_edge), suffix in zip(item["outputs"], suffixes):
+            start_level = 0.0 if out_edge == "rise" else vdd
+            if max(abs(values[f"vpremin{suffix}"] - start_level),
+                   abs(values[f"vpremax{suffix}"] - start_level)) > LEVEL_MARGIN * vdd:
+                if not number:
+                    raise CharError(f"{self.cell}: output {output} not at its rail at the "
+                                    f"start from {start}")
+                return "wait"
+        if not nodes_quiet(moves, before / 2, vdd):
+            return "wait"
+        for (output, out_edge), suffix in zip(item["outputs"], suffixes):
+            expected_end = vdd if out_edge == "rise" else 0.0
+            if abs(values[f"vend{suffix}"] - expected_end) > LEVEL_MARGIN * vdd:
+                return "settle"
+
+        # An output that comes back through 50 % has no single delay. One that only
+        # glitches through its first slew threshold (a fast input couples into it)
+        # is timed from the last crossing of that threshold.
+        values.update(parse_measures(lines, ["supplyat", "supplyend", "pinat", "pinend"]))
+        outputs, wanted = {}, None
+        for (output, out_edge), suffix in zip(item["outputs"], suffixes):
+            if any(re.match(rf"^\s*tback{suffix}\s*=", line) for line in lines):
+                raise CharError(f"{self.cell} {item['pin']} to {output} {out_edge}: the output "
+                                f"turns back through {vdd / 2:.3g} V (slew {slew:.3g}, "
+                                f"load {load:.3g})")
+            values.update(parse_measures(lines, [f"{name}{suffix}" for name in
+                                                 ("dly", "tfirst", "tsecond", "vstart")]))
+            first, second = values[f"tfirst{suffix}"], values[f"tsecond{suffix}"]
+            if not edge < first < second < end:
+                raise CharError(f"{self.cell} {item['pin']} to {output} {out_edge}: output "
+                                f"edge outside its window (slew {slew:.3g}, load {load:.3g})")
+            transition = second - first
+            wanted = clamp_step(transition) if wanted is None \
+                else min(wanted, clamp_step(transition))
+            outputs[output] = {"delay": values[f"dly{suffix}"], "transition": transition,
+                               "swing": values[f"vend{suffix}"] - values[f"vstart{suffix}"],
+                               "edge": out_edge}
+        if not self.fixed_step and step > wanted * 1.001:
+            return "step", wanted
+        return {"outputs": outputs,
+                "supply_charge": values["supplyat"] - values["supplyend"],
+                "pin_charge": abs(values["pinend"] - values["pinat"]),
+                "window": end - edge,
+                "step": step}
+
     def sweep(self, group, slews, loads, leakage, points):
-        """Every table of each arc of a group over the grid, or over the given points."""
+        """Every table of each output of each edge of a group over the grid, or over the
+        given points."""
         rows, columns = len(slews), len(loads)
-        tables = [{key: [[None] * columns for _ in range(rows)]
-                   for key in ("delay", "transition", "energy", "pin_charge", "step_ps")}
-                  for _ in group]
+        tables = [{output: {key: [[None] * columns for _ in range(rows)]
+                            for key in ("delay", "transition", "energy", "pin_charge",
+                                        "step_ps")}
+                   for output, _ in item["outputs"]} for item in group]
         leaks = []
         for item in group:
             side = item["side"]
@@ -600,39 +659,59 @@ class Characteriser:
                     alone, settled = self.group_point([group[1]], slew, load, [settles[1]],
                                                       [steps[1]])
                     results[1], used[1] = alone[0], settled[0]
-                for number, (item, result) in enumerate(zip(group, results)):
-                    delay, transition = result["delay"], result["transition"]
+                for number, result in enumerate(results):
+                    figures = result["outputs"].values()
+                    span = max(f["delay"] + f["transition"] for f in figures)
+                    fastest = min(f["transition"] for f in figures)
                     if j == 0:
-                        first_settles[number] = max(used[number], 4 * (delay + transition))
-                        first_steps[number] = clamp_step(transition)
+                        first_settles[number] = max(used[number], 4 * span)
+                        first_steps[number] = clamp_step(fastest)
+                    # the supply's energy less leakage and what it put on the loads that
+                    # rose, C_load * VDD^2 once an output has settled and a little less
+                    # within 1 % of the rail, shared among the outputs that switched
                     energy = result["supply_charge"] * self.vdd \
                         - leaks[number] * result["window"]
-                    # what the supply put on the load, C_load * VDD^2 once the output has
-                    # settled, and a little less within 1 % of the rail
-                    if item["out_edge"] == "rise":
-                        energy -= load * self.vdd * result["swing"]
-                    table = tables[number]
-                    table["delay"][i][j] = delay * 1e9
-                    table["transition"][i][j] = transition * 1e9
-                    table["energy"][i][j] = energy * 1e12
-                    table["pin_charge"][i][j] = result["pin_charge"]
-                    table["step_ps"][i][j] = result["step"] * 1e12
-                    steps[number] = clamp_step(transition)
+                    for figure in figures:
+                        if figure["edge"] == "rise":
+                            energy -= load * self.vdd * figure["swing"]
+                    energy /= len(result["outputs"])
+                    for output, figure in result["outputs"].items():
+                        table = tables[number][output]
+                        table["delay"][i][j] = figure["delay"] * 1e9
+                        table["transition"][i][j] = figure["transition"] * 1e9
+                        table["energy"][i][j] = energy * 1e12
+                        table["pin_charge"][i][j] = result["pin_charge"]
+                        table["step_ps"][i][j] = result["step"] * 1e12
+                    steps[number] = clamp_step(fastest)
                     if j + 1 < columns:
-                        settles[number] = next_settle(delay + transition, load_pf, loads[j + 1])
+                        settles[number] = next_settle(span, load_pf, loads[j + 1])
         return tables
 
     def screen(self, planned, slews, loads, leakage):
-        """The side states worth a whole grid: those slowest at one of the table's four
-        corner points."""
+        """The side states of each arc worth a whole grid: those slowest at one of the
+        table's four corner points. An edge that serves several arcs runs once."""
         corners = {(0, 0), (0, len(loads) - 1), (len(slews) - 1, 0),
                    (len(slews) - 1, len(loads) - 1)}
-        delays = []
-        for side in planned["sides"]:
-            item = {"pin": planned["pin"], "out_edge": planned["out_edge"], "side": side}
-            table = self.sweep([item], slews, loads, leakage, corners)[0]["delay"]
-            delays.append({(i, j): table[i][j] for i, j in corners})
-        return [planned["sides"][k] for k in slowest_sides(delays)]
+        found = {}
+        for arc in planned:
+            if len(arc["sides"]) < 2:
+                continue
+            for side in arc["sides"]:
+                key = edge_key(arc["pin"], side)
+                if key not in found:
+                    item = {"pin": arc["pin"], "side": side, "outputs": switching(side)}
+                    found[key] = self.sweep([item], slews, loads, leakage, corners)[0]
+        kept = []
+        for arc in planned:
+            if len(arc["sides"]) < 2:
+                kept.append(arc["sides"])
+                continue
+            delays = []
+            for side in arc["sides"]:
+                table = found[edge_key(arc["pin"], side)][arc["output"]]["delay"]
+                delays.append({(i, j): table[i][j] for i, j in corners})
+            kept.append([arc["sides"][k] for k in slowest_sides(delays)])
+        return kept
 
     # clear pin checks
 
@@ -661,7 +740,7 @@ class Characteriser:
         stop = stop_time(last + settle, step)
 
         # inputs
-        commands = [f"alter cload = {load:.6g}"] + self.force_commands(volts)
+        commands = self.load_commands(load) + self.force_commands(volts)
         for pin in inputs:
             level = path[-1][pin]
             track = [(0.0, level)]
@@ -892,33 +971,39 @@ class Characteriser:
         slews, loads = grid
         leakage = self.leakage()
         planned = plan_arcs(self.logic, self.spec["arcs"])
-        sides = []
-        for arc in planned:
-            kept = arc["sides"]
-            if len(kept) > 1 and points is None:
-                kept = self.screen(arc, slews, loads, leakage)
-            sides.append(kept)
+        if points is None:
+            sides = self.screen(planned, slews, loads, leakage)
+        else:
+            sides = [arc["sides"] for arc in planned]
 
         swept = {}
-        for group in pair_arcs(planned, sides):
-            items = [{"pin": planned[number]["pin"], "out_edge": planned[number]["out_edge"],
-                      "side": side} for number, side in group]
-            for (number, side), tables in zip(group, self.sweep(items, slews, loads,
-                                                                leakage, points)):
-                swept.setdefault(number, []).append(tables)
+        for group in edge_groups(planned, sides):
+            for item, tables in zip(group, self.sweep(group, slews, loads, leakage, points)):
+                for number, _ in item["uses"]:
+                    swept.setdefault(number, []).append(tables[planned[number]["output"]])
 
         arcs = []
         for number, arc in enumerate(planned):
-            arcs.append({"pin": arc["pin"], "when": arc["when"], "out_edge": arc["out_edge"],
-                         "sense": arc["sense"], "pin_edge": arc["sides"][0]["pin_edge"],
-                         "sides": [when_text(s["before"], [p for p in self.logic.inputs
-                                                         if p != arc["pin"]])
-                                   for s in sides[number]],
+            arcs.append({"pin": arc["pin"], "output": arc["output"], "when": arc["when"],
+                         "out_edge": arc["out_edge"], "sense": arc["sense"],
+                         "pin_edge": arc["sides"][0]["pin_edge"],
+                         "sides": [self.side_text(arc, side) for side in sides[number]],
                          **keep_slowest(swept[number])})
         result = {"leakage": leakage, "arcs": arcs}
         if self.spec.get("clear") and points is None:
             result["constraints"] = self.clear_checks(slews, loads)
         return result
+
+    def side_text(self, arc, side):
+        """The other inputs of a side state, and where several nodes are stored, the outputs
+        that show them."""
+        known = dict(side["before"])
+        order = [pin for pin in self.logic.inputs if pin != arc["pin"]]
+        if len(self.logic.outputs) > 1:
+            for pin in self.logic.state_outputs:
+                known[pin] = side["levels_before"][pin]
+                order.append(pin)
+        return when_text(known, order)
 
     def close(self):
         """Ends the session and gives its run count and time points."""

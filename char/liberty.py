@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from char import CharError, expand, load_tables  # noqa: E402
-from logic import CellLogic, LogicError, Statetable  # noqa: E402
+from char import CharError, cell_logic, expand, load_tables  # noqa: E402
+from logic import LogicError, Statetable  # noqa: E402
 
 PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
         ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]
@@ -80,8 +80,7 @@ def check_complete(result, spec):
 def check_constraints(result, spec):
     """The clear pin has a recovery and a removal for each race the function has, and a pulse
     width, each complete."""
-    logic = CellLogic(spec["inputs"], spec["output"], statetable=spec["statetable"],
-                      state_function=spec.get("state_function"))
+    logic = cell_logic(spec)
     pin = spec["clear"]
     wanted = {(kind, race["related"], race["related_edge"])
               for race in logic.races(pin) for kind in ("recovery", "removal")}
@@ -138,7 +137,6 @@ def cell_lines(result, spec, area):
     cell = result["cell"]
     slews, loads = result["slews_ns"], result["loads_pf"]
     size = f"{len(slews)}_{len(loads)}"
-    output = spec["output"]
     check_complete(result, spec)
     lines = [f'    cell ("{cell}") {{']
     for state in result["leakage"]:
@@ -171,45 +169,10 @@ def cell_lines(result, spec, area):
             if check["pin"] == pin:
                 lines += constraint_lines(check)
         lines.append("        }")
-    lines += [f'        pin ("{output}") {{', '            direction : "output";']
-    if "statetable" in spec:
-        node = spec["statetable"]["node"]
-        lines += [f'            state_function : "{spec.get("state_function", node)}";',
-                  f'            internal_node : "{node}";']
-    else:
-        lines.append(f'            function : "{spec["function"]}";')
-    lines += [f"            max_capacitance : {number(loads[-1])};",
-              f"            max_transition : {number(MAX_TRANSITION_NS)};",
-              '            power_down_function : "(!VPWR + VGND)";',
-              '            related_ground_pin : "VGND";',
-              '            related_power_pin : "VPWR";']
-    groups = {}
-    for arc in result["arcs"]:
-        groups.setdefault((arc["pin"], arc["when"]), []).append(arc)
-    for (pin, when), arcs in groups.items():
-        lines += ["            internal_power () {", f'                related_pin : "{pin}";']
-        if when:
-            lines.append(f'                when : "{when}";')
-        for arc in sorted(arcs, key=lambda a: a["out_edge"]):
-            lines += table_group(f"{arc['out_edge']}_power", f"power_outputs_{size}", slews, loads,
-                                 arc["energy"], 16)
-        lines.append("            }")
-    timed = {}
-    for arc in result["arcs"]:
-        timed.setdefault((arc["pin"], arc["when"], timing_type(arc, spec)), []).append(arc)
-    for (pin, when, kind), arcs in timed.items():
-        lines += ["            timing () {", f'                related_pin : "{pin}";']
-        if when:
-            lines += [f'                when : "{when}";',
-                      f'                sdf_cond : "{sdf_condition(when)}";']
-        lines += [f'                timing_sense : "{arcs[0]["sense"]}";',
-                  f'                timing_type : "{kind}";']
-        for arc in sorted(arcs, key=lambda a: a["out_edge"]):
-            edge = arc["out_edge"]
-            lines += table_group(f"cell_{edge}", f"del_1_{size}", slews, loads, arc["delay"], 16)
-            lines += table_group(f"{edge}_transition", f"del_1_{size}", slews, loads,
-                                 arc["transition"], 16)
-        lines.append("            }")
+    logic = cell_logic(spec)
+    for output in logic.outputs:
+        arcs = [arc for arc in result["arcs"] if arc.get("output", logic.output) == output]
+        lines += output_lines(output, logic, spec, arcs, slews, loads, size)
     lines.append("        }")
     if "statetable" in spec:
         table = spec["statetable"]
@@ -218,6 +181,54 @@ def cell_lines(result, spec, area):
                   f'            table : "{text}";',
                   "        }"]
     lines += ["    }", ""]
+    return lines
+
+
+def output_lines(output, logic, spec, arcs, slews, loads, size):
+    """One output pin with its function, power and timing groups."""
+    lines = [f'        pin ("{output}") {{', '            direction : "output";']
+    if logic.has_state:
+        function = logic.state_functions[output]
+        lines.append(f'            state_function : "{function.text}";')
+        if output in logic.state_outputs:
+            lines.append(f'            internal_node : "{function.text}";')
+    else:
+        lines.append(f'            function : "{spec["function"]}";')
+    lines += [f"            max_capacitance : {number(loads[-1])};",
+              f"            max_transition : {number(MAX_TRANSITION_NS)};",
+              '            power_down_function : "(!VPWR + VGND)";',
+              '            related_ground_pin : "VGND";',
+              '            related_power_pin : "VPWR";']
+    if not arcs:
+        raise CharError(f"output {output} has no arc")
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc["pin"], arc["when"]), []).append(arc)
+    for (pin, when), found in groups.items():
+        lines += ["            internal_power () {", f'                related_pin : "{pin}";']
+        if when:
+            lines.append(f'                when : "{when}";')
+        for arc in sorted(found, key=lambda a: a["out_edge"]):
+            lines += table_group(f"{arc['out_edge']}_power", f"power_outputs_{size}", slews, loads,
+                                 arc["energy"], 16)
+        lines.append("            }")
+    timed = {}
+    for arc in arcs:
+        timed.setdefault((arc["pin"], arc["when"], timing_type(arc, spec)), []).append(arc)
+    for (pin, when, kind), found in timed.items():
+        lines += ["            timing () {", f'                related_pin : "{pin}";']
+        if when:
+            lines += [f'                when : "{when}";',
+                      f'                sdf_cond : "{sdf_condition(when)}";']
+        lines += [f'                timing_sense : "{found[0]["sense"]}";',
+                  f'                timing_type : "{kind}";']
+        for arc in sorted(found, key=lambda a: a["out_edge"]):
+            edge = arc["out_edge"]
+            lines += table_group(f"cell_{edge}", f"del_1_{size}", slews, loads, arc["delay"], 16)
+            lines += table_group(f"{edge}_transition", f"del_1_{size}", slews, loads,
+                                 arc["transition"], 16)
+        lines.append("            }")
+    lines.append("        }")
     return lines
 
 

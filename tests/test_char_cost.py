@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 
 import bench  # noqa: E402
-from arcs import pair_arcs, plan_arcs, slowest_sides  # noqa: E402
+from arcs import edge_groups, pair_arcs, plan_arcs, slowest_sides  # noqa: E402
 from char import (LEVEL_MARGIN, NODE_RATE, Characteriser, CharError, inner_nets,  # noqa: E402
                   load_tables, next_settle, nodes_quiet, path_key, starts_alike)
 from logic import CellLogic  # noqa: E402
@@ -281,10 +281,9 @@ def test_return_edge_waits_for_inner_nodes(fake_runner, tmp_path, settle_ns, lea
     runner = fake_runner("ovt_buffer_case", CASES / "char" / "buffer_inner_node.spice",
                          table=CASES / "char" / "buffer.toml", settle_ns=settle_ns)
     planned = plan_arcs(runner.logic, runner.spec["arcs"])
-    groups = pair_arcs(planned, [arc["sides"] for arc in planned])
+    groups = edge_groups(planned, [arc["sides"] for arc in planned])
     assert len(groups) == 1 and len(groups[0]) == 2
-    items = [{"pin": "A", "out_edge": planned[number]["out_edge"], "side": side}
-             for number, side in groups[0]]
+    items = groups[0]
     results, _ = runner.group_point(items, 0.01e-9, 0.5e-15, [1e-9, 1e-9], [20e-12, 20e-12])
     assert len(results) == 2 and None not in results
     gap = return_gap(runner, tmp_path / "run0")
@@ -441,14 +440,14 @@ def test_held_start_and_charge_meter_match_a_run_through_the_path(tmp_path):
         arc = next(arc for arc in plan_arcs(runner.logic, runner.spec["arcs"])
                    if arc["pin"] == "A" and arc["out_edge"] == "rise")
         side = arc["sides"][0]
-        item = {"pin": "A", "out_edge": "rise", "side": side}
+        item = {"pin": "A", "outputs": [("Y", "rise")], "side": side}
         slew, load, settle = 0.01e-9, 1.3352e-15, 12e-9
         results, used = runner.group_point([item], slew, load, [settle], [20e-12])
         path = runner.logic.path_to(side["before"], side["state"])
         lead = runner.leads[path_key(path)]
     finally:
         runner.close()
-    ours = results[0]
+    ours = dict(results[0], **results[0]["outputs"]["Y"])
     assert ours["step"] == pytest.approx(20e-12)
     plain = plain_path_run(tmp_path, "ovt_celem2_lowvar", runner.netlist, path, "A", slew,
                            load, lead, used[0])
@@ -465,9 +464,7 @@ def test_release_after_a_clear_runs_alone(tmp_path):
     runner = real_runner("ovt_celem2ib_r_ref", tmp_path / "run")
     try:
         planned = plan_arcs(runner.logic, [{"pin": "RESET_B", "when": "A&!B_N"}])
-        group = pair_arcs(planned, [arc["sides"] for arc in planned])[0]
-        items = [{"pin": "RESET_B", "out_edge": planned[number]["out_edge"], "side": side}
-                 for number, side in group]
+        items = edge_groups(planned, [arc["sides"] for arc in planned])[0]
         results, _ = runner.group_point(items, 0.0531329e-9, 3.5653e-15, [1e-9, 1e-9],
                                         [20e-12, 20e-12])
     finally:
@@ -479,14 +476,14 @@ def test_inverter_return_edge_matches_its_own_run(tmp_path):
     runner = real_runner("sky130_fd_sc_hd__inv_1", tmp_path / "run", KIT_SPICE)
     try:
         planned = plan_arcs(runner.logic, runner.spec["arcs"])
-        group = pair_arcs(planned, [arc["sides"] for arc in planned])[0]
-        items = [{"pin": "A", "out_edge": planned[number]["out_edge"], "side": side}
-                 for number, side in group]
+        items = edge_groups(planned, [arc["sides"] for arc in planned])[0]
         point = (0.0531329e-9, 3.5653e-15)
         paired, _ = runner.group_point(items, *point, [1e-9, 1e-9], [5e-12, 5e-12])
         alone, _ = runner.group_point(items[1:], *point, [1e-9], [5e-12])
     finally:
         runner.close()
     assert paired[1] is not None
-    for key in ("delay", "transition", "supply_charge"):
-        assert paired[1][key] == pytest.approx(alone[0][key], rel=0.002), key
+    for key in ("delay", "transition"):
+        assert paired[1]["outputs"]["Y"][key] == pytest.approx(alone[0]["outputs"]["Y"][key],
+                                                               rel=0.002), key
+    assert paired[1]["supply_charge"] == pytest.approx(alone[0]["supply_charge"], rel=0.002)
