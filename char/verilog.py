@@ -79,10 +79,85 @@ def specify_lines(output):
     return lines
 
 
-def statetable_of(cell):
-    table = cell.one("statetable")
-    rows = table.attributes["table"].split(",")
-    return Statetable(table.names[0], table.names[1], rows)
+def statetable_rows(cell):
+    """The statetable of a cell as its inputs, its nodes and rows of (levels, current, next)."""
+    group = cell.one("statetable")
+    if len(group.names) != 2:
+        raise libertyread.LibertyError(f"{cell.name}: statetable needs inputs and nodes")
+    inputs, nodes = group.names[0].split(), group.names[1].split()
+    rows = []
+    for text in group.attributes["table"].split(","):
+        fields = [field.split() for field in text.split(":")]
+        if [len(field) for field in fields] != [len(inputs), len(nodes), len(nodes)]:
+            raise libertyread.LibertyError(
+                f"{cell.name}: statetable row '{text.strip()}' does not fit {inputs} and {nodes}")
+        if set(fields[0] + fields[1]) - {"L", "H", "-"} or set(fields[2]) - {"L", "H", "N"}:
+            raise libertyread.LibertyError(
+                f"{cell.name}: statetable row '{text.strip()}' has a level other than L, H, - or N")
+        rows.append(fields)
+    return inputs, nodes, rows
+
+
+def node_tables(cell, pins):
+    """One single-node statetable for each node of the cell, over the pins it depends on.
+
+    A pin belongs to a node when flipping it changes the node's next state for some 0/1
+    levels of the other pins and nodes. A node that depends on another node is refused: its
+    UDP would see that node's new value where the statetable means the held one."""
+    inputs, nodes, rows = statetable_rows(cell)
+    outside = [name for name in inputs if name not in pins]
+    if outside:
+        raise libertyread.LibertyError(f"{cell.name}: statetable inputs {outside} are not "
+                                       "input pins")
+    names = inputs + nodes
+    level = {"L": 0, "H": 1}
+
+    def following(point):
+        for levels, current, next_levels in rows:
+            if all(want == "-" or level[want] == bit
+                   for want, bit in zip(levels + current, point)):
+                held = point[len(inputs):]
+                return tuple(state if want == "N" else level[want]
+                             for want, state in zip(next_levels, held))
+        raise libertyread.LibertyError(f"{cell.name}: statetable has no row for "
+                                       f"{dict(zip(names, point))}")
+
+    points = list(itertools.product((0, 1), repeat=len(names)))
+    truth = {point: following(point) for point in points}
+
+    def flipped(point, position):
+        return point[:position] + (1 - point[position],) + point[position + 1:]
+
+    tables = []
+    for index, node in enumerate(nodes):
+        relevant = {name for position, name in enumerate(names)
+                    if any(truth[point][index] != truth[flipped(point, position)][index]
+                           for point in points)}
+        others = sorted(relevant & set(nodes) - {node})
+        if others:
+            raise libertyread.LibertyError(f"{cell.name}: node {node} depends on {others}")
+        kept = [pin for pin in pins if pin in relevant]
+        if not kept:
+            raise libertyread.LibertyError(f"{cell.name}: node {node} depends on no pin")
+
+        # the pins and nodes left out do not matter, so they read 0
+        node_rows = []
+        for bits in itertools.product((0, 1), repeat=len(kept)):
+            values = dict(zip(kept, bits))
+            after = []
+            for held in (0, 1):
+                point = tuple(values.get(name, held if name == node else 0) for name in names)
+                after.append(truth[point][index])
+            levels = " ".join("LH"[bit] for bit in bits)
+            if after == [0, 1]:
+                node_rows.append(f"{levels} : - : N")
+            elif after[0] == after[1]:
+                node_rows.append(f"{levels} : - : {'LH'[after[0]]}")
+            else:
+                node_rows += [f"{levels} : L : {'LH'[after[0]]}",
+                              f"{levels} : H : {'LH'[after[1]]}"]
+        tables.append(Statetable(" ".join(kept), node, node_rows))
+    return tables
 
 
 def ternary_next(table, values, state):
@@ -145,11 +220,8 @@ def udp_table(table, inputs):
             for cube, value in kept]
 
 
-def udp_lines(name, cell, inputs):
-    table = statetable_of(cell)
-    node = table.node
-    if sorted(table.inputs) != sorted(inputs):
-        raise libertyread.LibertyError(f"{cell.name}: statetable inputs differ from its pins")
+def udp_lines(name, table):
+    node, inputs = table.node, table.inputs
     rows = [f"        {' '.join(fields)} : {state} : {value} ;"
             for fields, state, value in udp_table(table, inputs)]
     return [f"primitive {name} ({node}, {', '.join(inputs)});",
@@ -164,30 +236,51 @@ def udp_lines(name, cell, inputs):
 
 
 def signal_pins(cell):
+    """Input pin names and output pin groups, in Liberty order."""
     inputs = [pin.name for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
     outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
-    if len(outputs) != 1:
-        raise libertyread.LibertyError(f"{cell.name}: one output pin expected")
-    return inputs, outputs[0]
+    if not outputs:
+        raise libertyread.LibertyError(f"{cell.name}: no output pin")
+    return inputs, outputs
+
+
+def state_lines(cell, inputs):
+    """UDPs and the body lines that instance them, one for each node."""
+    tables = node_tables(cell, inputs)
+    udps, body = [], []
+    for table in tables:
+        # a single node keeps the names of the first models
+        suffix = "" if len(tables) == 1 else f"_{table.node.lower()}"
+        udp = f"{cell.name}{suffix}_udp"
+        udps += udp_lines(udp, table) + [""]
+        body += [f"    wire {table.node};",
+                 f"    {udp} state{suffix} ({table.node}, {', '.join(table.inputs)});"]
+    return udps, body, [table.node for table in tables]
+
+
+def output_value(cell, output, known):
+    text = output.attributes.get("state_function", output.attributes.get("function"))
+    if text is None:
+        raise libertyread.LibertyError(f"{cell.name}: {output.name} has no function")
+    unknown = Expression(text).names() - set(known)
+    if unknown:
+        raise libertyread.LibertyError(f"{cell.name}: {output.name} names {sorted(unknown)}")
+    return expression_verilog(text)
 
 
 def module_text(cell, library_name):
-    inputs, output = signal_pins(cell)
+    inputs, outputs = signal_pins(cell)
+    names = [output.name for output in outputs]
     lines = [f"// {cell.name}: written by char/verilog.py from {library_name}. Do not edit.",
              "`timescale 1ns / 1ps", "`default_nettype none", ""]
-    body = []
-    if "state_function" in output.attributes:
-        udp = f"{cell.name}_udp"
-        lines += udp_lines(udp, cell, inputs) + [""]
-        node = cell.one("statetable").names[1]
-        body += [f"    wire {node};",
-                 f"    {udp} state ({node}, {', '.join(inputs)});"]
-        value = expression_verilog(output.attributes["state_function"])
-    else:
-        value = expression_verilog(output.attributes["function"])
+    body, nodes = [], []
+    if any("state_function" in output.attributes for output in outputs):
+        udps, body, nodes = state_lines(cell, inputs)
+        lines += udps
+    values = {output.name: output_value(cell, output, inputs + nodes) for output in outputs}
 
     # as the kit's models: an output is x unless VPWR is 1 and VGND is 0
-    ports = ",\n".join(f"    {name}" for name in [output.name, *inputs])
+    ports = ",\n".join(f"    {name}" for name in [*names, *inputs])
     lines += ["`celldefine",
               f"module {cell.name} (",
               ports,
@@ -196,7 +289,7 @@ def module_text(cell, library_name):
               ",\n".join(f"    {name}" for name in POWER_PINS),
               "`endif",
               ");",
-              f"    output {output.name};",
+              f"    output {', '.join(names)};",
               f"    input {', '.join(inputs)};",
               "`ifdef USE_POWER_PINS",
               f"    input {', '.join(POWER_PINS)};",
@@ -208,12 +301,13 @@ def module_text(cell, library_name):
               "`endif",
               *body,
               "`ifdef USE_POWER_PINS",
-              f"    assign {output.name} = (VPWR === 1'b1 && VGND === 1'b0) ? {value} : 1'bx;",
+              *(f"    assign {name} = (VPWR === 1'b1 && VGND === 1'b0) ? {value} : 1'bx;"
+                for name, value in values.items()),
               "`else",
-              f"    assign {output.name} = {value};",
+              *(f"    assign {name} = {value};" for name, value in values.items()),
               "`endif",
               "    specify",
-              *specify_lines(output),
+              *(line for output in outputs for line in specify_lines(output)),
               "    endspecify",
               "endmodule",
               "`endcelldefine",
@@ -226,14 +320,15 @@ def blackbox_text(cells, library_name):
              f"{library_name}. Do not edit.",
              "`timescale 1ns / 1ps", "`default_nettype none"]
     for cell in cells:
-        inputs, output = signal_pins(cell)
-        pins = [output.name, *inputs, *POWER_PINS]
+        inputs, outputs = signal_pins(cell)
+        names = [output.name for output in outputs]
+        pins = [*names, *inputs, *POWER_PINS]
         lines += ["",
                   "(* blackbox *)",
                   f"module {cell.name} (",
                   ",\n".join(f"    {name}" for name in pins),
                   ");",
-                  f"    output {output.name};",
+                  *(f"    output {name};" for name in names),
                   *(f"    input {name};" for name in inputs + list(POWER_PINS)),
                   "endmodule"]
     lines.append("`default_nettype wire")

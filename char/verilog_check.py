@@ -1,6 +1,7 @@
 """Gate-level checks of our Verilog models in Icarus and Yosys, beside the kit's models."""
 
 import collections
+import functools
 import itertools
 import os
 import re
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "benches" / "rings"))
 import cut  # noqa: E402
 import measure  # noqa: E402
+from logic import Expression, LogicError  # noqa: E402
 
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" \
     / "sky130_fd_sc_hd" / "verilog"
@@ -155,56 +157,128 @@ def str_report(lines, rings, tokens=3, cycles=20):
 
 # statetables
 
+class NodeTable:
+    """A Liberty statetable of one node or more. Rows read 'inputs : current : next', with a
+    level for each node in the last two fields."""
+
+    def __init__(self, inputs, nodes, rows):
+        self.inputs = inputs.split()
+        self.nodes = nodes.split()
+        self.rows = []
+        for row in rows:
+            fields = [tuple(field.split()) for field in row.split(":")]
+            if [len(field) for field in fields] != [len(self.inputs), len(self.nodes),
+                                                    len(self.nodes)]:
+                raise ModelError(f"statetable row '{row.strip()}' does not fit '{inputs}' and "
+                                 f"'{nodes}'")
+            if set(fields[0] + fields[1]) - {"L", "H", "-"} or set(fields[2]) - {"L", "H", "N"}:
+                raise ModelError(f"statetable row '{row.strip()}' has a level other than L, H, "
+                                 "- or N")
+            self.rows.append(tuple(fields))
+
+
+def liberty_cell(cell):
+    """Statetable (None without one), input pins and {output: function} of a Liberty cell."""
+    tables = cell.find("statetable")
+    table = None
+    if tables:
+        names = tables[0].names
+        if len(tables) != 1 or len(names) != 2 or "table" not in tables[0].attributes:
+            raise ModelError(f"{cell.name}: statetable unreadable")
+        table = NodeTable(names[0], names[1], tables[0].attributes["table"].split(","))
+    inputs, outputs = [], {}
+    for pin in cell.find("pin"):
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            inputs.append(pin.name)
+        elif direction == "output":
+            function = pin.attributes.get("state_function", pin.attributes.get("function"))
+            if function is None:
+                raise ModelError(f"{cell.name}: {pin.name} has no function")
+            outputs[pin.name] = function
+    if not outputs:
+        raise ModelError(f"{cell.name}: no output pin")
+    return table, inputs, outputs
+
+
 # char/verilog.py has its own version of this for writing the UDP. The check keeps a
 # separate one so that a slip in the generator's cannot pass its own test.
+@functools.lru_cache(maxsize=None)
 def ternary_next(table, values, held):
-    """The next state that every 0/1 reading of the x inputs and held state agrees on, else x."""
+    """The next state that every 0/1 reading of the x inputs and held state agrees on, node by
+    node, else x. values follow table.inputs and held has one level for each node."""
+    if len(values) != len(table.inputs) or len(held) != len(table.nodes):
+        raise ModelError(f"{''.join(values)} from {held} does not fit the statetable")
     unknown = [index for index, value in enumerate(values) if value == "x"]
     outcomes = set()
     for bits in itertools.product("01", repeat=len(unknown)):
         vector = list(values)
         for index, bit in zip(unknown, bits):
             vector[index] = bit
-        for state in ("01" if held == "x" else held):
+        for state in itertools.product(*("01" if level == "x" else level for level in held)):
             for pattern, current, following in table.rows:
                 if all(want == "-" or LEVEL[want] == bit for want, bit in zip(pattern, vector)) \
-                        and current in ("-", {"0": "L", "1": "H"}[state]):
-                    outcomes.add(state if following == "N" else LEVEL[following])
+                        and all(want == "-" or LEVEL[want] == level
+                                for want, level in zip(current, state)):
+                    outcomes.add(tuple(level if want == "N" else LEVEL[want]
+                                       for want, level in zip(following, state)))
                     break
             else:
-                raise ModelError(f"the statetable has no row for {''.join(vector)} from {state}")
-    return outcomes.pop() if len(outcomes) == 1 else "x"
+                raise ModelError(f"the statetable has no row for {''.join(vector)} from "
+                                 f"{''.join(state)}")
+    return "".join(levels.pop() if len(levels) == 1 else "x"
+                   for levels in (set(column) for column in zip(*outcomes)))
+
+
+@functools.lru_cache(maxsize=None)
+def expression_of(text):
+    try:
+        return Expression(text)
+    except LogicError as error:
+        raise ModelError(str(error)) from error
+
+
+def ternary_value(text, values):
+    """The value of a Liberty function that every 0/1 reading of its x names agrees on, else x."""
+    expression = expression_of(text)
+    missing = sorted(expression.names() - set(values))
+    if missing:
+        raise ModelError(f"'{text}' names {missing}, which have no value")
+    unknown = sorted(name for name in expression.names() if values[name] == "x")
+    known = {name: int(values[name]) for name in expression.names() if values[name] != "x"}
+    outcomes = {expression({**known, **dict(zip(unknown, bits))})
+                for bits in itertools.product((0, 1), repeat=len(unknown))}
+    return str(outcomes.pop()) if len(outcomes) == 1 else "x"
 
 
 def statetable_cases(table):
     """(name, held state, input vector, expected next state) for every row and every x vector.
 
     A row is applied with x on each input it does not care about, from each held state it
-    allows; the next state is the row's."""
+    allows; the next state is the row's. States have one level for each node."""
     cases = []
     for pattern, current, following in table.rows:
         vector = tuple("x" if want == "-" else LEVEL[want] for want in pattern)
-        for held in ("0", "1", "x") if current == "-" else (LEVEL[current],):
-            expected = held if following == "N" else LEVEL[following]
-            text = f"{' '.join(pattern)} : {current} : {following}"
+        choices = ["01x" if want == "-" else LEVEL[want] for want in current]
+        for held in map("".join, itertools.product(*choices)):
+            expected = "".join(level if want == "N" else LEVEL[want]
+                               for want, level in zip(following, held))
+            text = " : ".join(" ".join(field) for field in (pattern, current, following))
             cases.append((f"row '{text}' from {held}", held, vector, expected))
     for vector in itertools.product("01x", repeat=len(table.inputs)):
         if "x" in vector:
-            for held in "01x":
+            for held in map("".join, itertools.product("01x", repeat=len(table.nodes))):
                 cases.append((f"{''.join(vector)} from {held}", held, vector,
                               ternary_next(table, vector, held)))
     return cases
 
 
-def path_to(table, held, target):
-    """Input vectors from the all-x start, one input changed each step, ending at target with
-    the node at held just before the last step.
-
-    Where no such path exists, as for a held 1 before RESET_B = 0 with x on A and B_N, the
-    last step changes several inputs at once. Icarus takes the changes one at a time, so such
-    a step is used only when every order of them ends in the same state."""
+@functools.lru_cache(maxsize=None)
+def steps_from_x(table):
+    """Every (vector, state) that one input change at a time reaches from the all-x start,
+    each mapped to the one before it."""
     width = len(table.inputs)
-    start = (("x",) * width, "x")
+    start = (("x",) * width, "x" * len(table.nodes))
     before = {start: None}
     queue = collections.deque([start])
     while queue:
@@ -218,6 +292,19 @@ def path_to(table, held, target):
                     if nxt not in before:
                         before[nxt] = node
                         queue.append(nxt)
+    return before
+
+
+def path_to(table, held, target):
+    """Input vectors from the all-x start, one input changed each step, ending at target with
+    the nodes at held just before the last step.
+
+    Where no such path exists, as for a held 1 before RESET_B = 0 with x on A and B_N, the
+    last step changes several inputs at once. Icarus takes the changes one at a time, so such
+    a step is used only when every order of them ends in the same state."""
+    width = len(table.inputs)
+    before = steps_from_x(table)
+    start = (("x",) * width, "x" * len(table.nodes))
 
     def ends(vector, state):
         changed = [index for index in range(width) if vector[index] != target[index]]
@@ -247,16 +334,18 @@ def path_to(table, held, target):
     return path[::-1]
 
 
-def table_bench(cell, inputs, output, cases):
+def table_bench(cell, inputs, outputs, cases):
     """A testbench with one instance for each case, every case stepped together."""
     lines = ["`timescale 1ns / 1ps", f"module {cell}_table_tb;",
              "`ifdef USE_POWER_PINS", "    supply1 vpwr;", "    supply0 vgnd;", "`endif"]
-    width = len(inputs)
+    width, count = len(inputs), len(outputs)
     for index in range(len(cases)):
-        pins = ", ".join(f".{pin}(in{index}[{width - 1 - position}])"
-                         for position, pin in enumerate(inputs))
-        lines += [f"    reg [{width - 1}:0] in{index};", f"    wire out{index};",
-                  f"    {cell} dut{index} (.{output}(out{index}), {pins}",
+        pins = ", ".join([*(f".{pin}(out{index}[{count - 1 - position}])"
+                            for position, pin in enumerate(outputs)),
+                          *(f".{pin}(in{index}[{width - 1 - position}])"
+                            for position, pin in enumerate(inputs))])
+        lines += [f"    reg [{width - 1}:0] in{index};", f"    wire [{count - 1}:0] out{index};",
+                  f"    {cell} dut{index} ({pins}",
                   "`ifdef USE_POWER_PINS",
                   "        , .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd)",
                   "`endif",
@@ -275,34 +364,49 @@ def table_bench(cell, inputs, output, cases):
     return "\n".join(lines) + "\n"
 
 
-def check_statetable(models, cell, table, inputs, output, cases, folder, powered):
-    """Runs cases on the model and returns the list of misses; each step is checked."""
-    if sorted(inputs) != sorted(table.inputs):
+def check_statetable(models, cell, table, inputs, outputs, cases, folder, powered, fixed=None):
+    """Runs cases on the model and returns the list of misses; each step is checked.
+
+    outputs maps each output pin to its Liberty function of the nodes and pins. An input
+    outside the statetable stays at its level in fixed throughout."""
+    fixed = dict(fixed or {})
+    if set(table.inputs) - set(inputs):
         raise ModelError(f"{cell}: statetable inputs {table.inputs} differ from pins {inputs}")
-    order = [table.inputs.index(pin) for pin in inputs]
+    unset = [pin for pin in inputs if pin not in table.inputs and pin not in fixed]
+    if unset:
+        raise ModelError(f"{cell}: {', '.join(unset)} outside the statetable with no level")
+    names = list(outputs)
+
+    def levels(vector, state):
+        pins = {**fixed, **dict(zip(table.inputs, vector))}
+        values = {**pins, **dict(zip(table.nodes, state))}
+        return tuple(pins[pin] for pin in inputs), \
+            "".join(ternary_value(outputs[name], values) for name in names)
+
     planned = []
     for name, held, vector, expected in cases:
         path = path_to(table, held, tuple(vector))
-        states, state = [], "x"
+        states, state = [], "x" * len(table.nodes)
         for step in path[:-1]:
             state = ternary_next(table, step, state)
             states.append(state)
         states.append(expected)
-        if (["x"] + states)[-2] != held:
+        if (["x" * len(table.nodes)] + states)[-2] != held:
             raise ModelError(f"{cell}: the path to {name} does not hold {held}")
-        planned.append((name, [tuple(step[i] for i in order) for step in path], states))
+        steps = [levels(step, state) for step, state in zip(path, states)]
+        planned.append((name, [pins for pins, _ in steps], [want for _, want in steps]))
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / f"{cell}_table_tb.v"
-    bench.write_text(table_bench(cell, inputs, output, [(name, path) for name, path, _ in planned]))
+    bench.write_text(table_bench(cell, inputs, names, [(name, path) for name, path, _ in planned]))
     binary = folder / f"{cell}_table.vvp"
     compile_verilog([*models, bench], binary, powered)
 
     found, ended = {}, False
     for line in simulate(binary):
-        match = re.fullmatch(r"case (\d+) step (\d+) ([01xz])", line.strip())
-        if match:
+        match = re.fullmatch(r"case (\d+) step (\d+) ([01xz]+)", line.strip())
+        if match and len(match[3]) == len(names):
             found[int(match[1]), int(match[2])] = match[3]
         elif line.strip() == "end":
             ended = True
@@ -312,14 +416,14 @@ def check_statetable(models, cell, table, inputs, output, cases, folder, powered
         raise ModelError(f"{cell}: the table bench did not reach its end")
 
     misses = []
-    for index, (name, path, states) in enumerate(planned):
-        for step, want in enumerate(states):
+    for index, (name, path, wanted) in enumerate(planned):
+        for step, want in enumerate(wanted):
             got = found.get((index, step))
             if got is None:
                 raise ModelError(f"{cell}: no output for {name}, step {step}")
             if got != want:
                 walk = " ".join("".join(vector) for vector in path[:step + 1])
-                misses.append(f"{cell}: {name}: {output} = {got}, {want} expected "
+                misses.append(f"{cell}: {name}: {' '.join(names)} = {got}, {want} expected "
                               f"(inputs {' '.join(inputs)} through {walk})")
                 break
     return misses
@@ -327,21 +431,46 @@ def check_statetable(models, cell, table, inputs, output, cases, folder, powered
 
 # reset and power
 
-def instance_lines(cell, output, inputs, powered_by=None):
-    pins = ", ".join([f".{output}(out)", *(f".{pin}({pin.lower()})" for pin in inputs)])
+def reset_steps(table, inputs, reset):
+    """The reset a user applies from x, as (pin, level) steps: the active-low reset asserted,
+    then, one at a time and in pin order, the fewest inputs that clear every node and keep
+    it clear once the reset is released, then the release.
+
+    In ovt_celem2ib_r the reset clears the node by itself and A = 0 keeps it clear. In
+    ovt_wchb the reset only holds L_E low, and the C-elements clear on L_T = L_F = R_E = 0."""
+    if reset not in inputs:
+        raise ModelError(f"no pin {reset}")
+    cleared = "0" * len(table.nodes)
+    others = [pin for pin in inputs if pin in table.inputs and pin != reset]
+    for size in range(len(others) + 1):
+        for chosen in itertools.combinations(others, size):
+            for bits in itertools.product("01", repeat=size):
+                levels = dict(zip(chosen, bits))
+                during, after = (tuple(level if pin == reset else levels.get(pin, "x")
+                                       for pin in table.inputs) for level in "01")
+                if ternary_next(table, during, "x" * len(table.nodes)) == cleared \
+                        and ternary_next(table, after, cleared) == cleared:
+                    return [(reset, "0"), *levels.items(), (reset, "1")]
+    raise ModelError(f"no inputs clear the statetable under {reset} and keep it clear")
+
+
+def instance_lines(cell, outputs, inputs, powered_by=None):
+    pins = ", ".join([*(f".{pin}(out_{pin.lower()})" for pin in outputs),
+                      *(f".{pin}({pin.lower()})" for pin in inputs)])
     if powered_by:
         pins += f", .VPWR({powered_by[0]}), .VGND({powered_by[1]}), " \
                 f".VPB({powered_by[0]}), .VNB({powered_by[1]})"
-    return [*(f"    reg {pin.lower()};" for pin in inputs), "    wire out;",
+    return [*(f"    reg {pin.lower()};" for pin in inputs),
+            *(f"    wire out_{pin.lower()};" for pin in outputs),
             f"    {cell} dut ({pins});"]
 
 
-def output_changes(lines):
+def output_changes(lines, outputs):
     changes, ended = [], False
     for line in lines:
-        match = re.fullmatch(r"change (\d+\.\d+) ([01xz])", line.strip())
-        if match:
-            changes.append((float(match[1]), match[2]))
+        match = re.fullmatch(r"change (\w+) (\d+\.\d+) ([01xz])", line.strip())
+        if match and match[1] in outputs:
+            changes.append((match[1], float(match[2]), match[3]))
         elif line.strip() == "end":
             ended = True
         elif line.strip() and not FINISH.match(line):
@@ -351,46 +480,72 @@ def output_changes(lines):
     return changes
 
 
-def reset_from_x(models, cell, inputs, output, reset, folder, powered=False):
-    """Delay from reset falling at 10 ns, with every other input and the node x, to the
-    output's 0."""
-    if reset not in inputs:
-        raise ModelError(f"{cell} has no pin {reset}")
+def reset_from_x(models, cell, inputs, outputs, steps, folder, powered=False):
+    """Every input and node x, then steps of (pin, level), the first at 10 ns and one every
+    STEP_NS. For each step, {output: (level, delay)}: the level at the end of the step and the
+    time from the step to the output's last change in it (None without a change). An output
+    still at x or z after the last step fails."""
+    for pin, level in steps:
+        if pin not in inputs or level not in ("0", "1"):
+            raise ModelError(f"{cell}: cannot set {pin} to {level}")
     supplies = ["    supply1 vpwr;", "    supply0 vgnd;"] if powered else []
     lines = ["`timescale 1ns / 1ps", "module reset_tb;", *supplies,
-             *instance_lines(cell, output, inputs, ("vpwr", "vgnd") if powered else None),
-             '    always @(out) $display("change %.3f %b", $realtime, out);',
+             *instance_lines(cell, outputs, inputs, ("vpwr", "vgnd") if powered else None),
+             *(f'    always @(out_{pin.lower()}) $display("change {pin} %.3f %b", $realtime, '
+               f'out_{pin.lower()});' for pin in outputs),
              "    initial begin",
              *(f"        {pin.lower()} = 1'bx;" for pin in inputs),
-             f"        #10 {reset.lower()} = 1'b0;",
-             f"        #{STEP_NS} $display(\"end\");",
-             "        $finish;", "    end", "endmodule"]
+             "        #10;"]
+    for index, (pin, level) in enumerate(steps):
+        lines.append(f"        {'' if index == 0 else f'#{STEP_NS} '}{pin.lower()} = 1'b{level};")
+    lines += [f"        #{STEP_NS} $display(\"end\");", "        $finish;", "    end", "endmodule"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / f"{cell}_reset_tb.v"
     bench.write_text("\n".join(lines) + "\n")
     compile_verilog([*models, bench], folder / f"{cell}_reset.vvp", powered)
-    changes = output_changes(simulate(folder / f"{cell}_reset.vvp"))
-    cleared = [time for time, value in changes if value == "0" and time >= 10]
-    if not cleared or changes[-1][1] != "0":
-        raise ModelError(f"{cell}: {output} never clears from x ({changes})")
-    return cleared[0] - 10
+    changes = output_changes(simulate(folder / f"{cell}_reset.vvp"), list(outputs))
+
+    levels = {pin: "x" for pin in outputs}
+    for pin, time, value in changes:
+        if time < 10:
+            levels[pin] = value
+    results = []
+    for index in range(len(steps)):
+        start = 10 + index * STEP_NS
+        step = {}
+        for pin in outputs:
+            inside = [(time, value) for name, time, value in changes
+                      if name == pin and start <= time < start + STEP_NS]
+            if inside:
+                levels[pin] = inside[-1][1]
+            step[pin] = (levels[pin], round(inside[-1][0] - start, 3) if inside else None)
+        results.append(step)
+    unsettled = [pin for pin in outputs if levels[pin] not in ("0", "1")]
+    if unsettled:
+        raise ModelError(f"{cell}: {', '.join(unsettled)} at x or z after the reset "
+                         f"({', '.join(f'{pin} {level}' for pin, level in steps)})")
+    return results
 
 
-def power_good(models, cell, inputs, output, folder):
-    """Output after all inputs go to 0, then with VPWR at 0, VPWR back, and VGND at 1."""
+def power_good(models, cell, inputs, outputs, folder):
+    """Each output after all inputs go to 0, then with VPWR at 0, VPWR back, and VGND at 1."""
     lines = ["`timescale 1ns / 1ps", "module power_tb;", "    reg vpwr, vgnd;",
-             *instance_lines(cell, output, inputs, ("vpwr", "vgnd")),
+             *instance_lines(cell, outputs, inputs, ("vpwr", "vgnd")),
              "    initial begin",
              "        vpwr = 1'b1;", "        vgnd = 1'b0;",
              *(f"        {pin.lower()} = 1'b0;" for pin in inputs)]
     for step in (";", " vpwr = 1'b0;", " vpwr = 1'b1;", " vgnd = 1'b1;"):
-        lines += [f"        #{STEP_NS}{step}", f"        #{STEP_NS} $display(\"change %.3f %b\", "
-                  "$realtime, out);"]
+        lines += [f"        #{STEP_NS}{step}", f"        #{STEP_NS};"]
+        lines += [f'        $display("change {pin} %.3f %b", $realtime, out_{pin.lower()});'
+                  for pin in outputs]
     lines += ['        $display("end");', "        $finish;", "    end", "endmodule"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / f"{cell}_power_tb.v"
     bench.write_text("\n".join(lines) + "\n")
     compile_verilog([*models, bench], folder / f"{cell}_power.vvp", True)
-    return [value for _, value in output_changes(simulate(folder / f"{cell}_power.vvp"))]
+    values = {pin: [] for pin in outputs}
+    for pin, _, value in output_changes(simulate(folder / f"{cell}_power.vvp"), list(outputs)):
+        values[pin].append(value)
+    return values
