@@ -191,6 +191,27 @@ with the define the output is x unless VPWR is 1 and VGND is 0, as in the kit's 
 same script writes ``verilog/blackbox/ovtempo__blackbox_pp.v``, every cell as a black box
 with its power pins, for Yosys.
 
+A cell can have several outputs and a statetable of several nodes, as ovt_wchb has with
+``statetable ("L_T L_F R_E", "IQ_T IQ_F")``. Its model gets one UDP for each node. We first
+find the pins each node depends on (a pin counts when flipping it changes the node's next
+state for some levels of the other pins and nodes) and then work out that node's UDP rows
+as above. In ovt_wchb this gives IQ_T from L_T and R_E and IQ_F from L_F and R_E, and both
+UDPs have the same rows as ovt_celem2's. A node whose next state depends on another node is
+refused, because its UDP would see the other node's new value where the table means the held
+one. Every output is an ``assign`` of its function with the power-good condition, for
+example ``L_E = !((IQ_T | IQ_F) | !RESET_B)``, and has its own ``specify`` paths. An
+``ifnone`` path is written only where all of a pin's paths to that output are conditional,
+so R_T has them from L_T and R_E, while L_E, whose groups carry no ``when``, has none. The
+black box lists every output and input.
+
+In ovt_wchb RESET_B reaches only the NOR, so a reset from x pulls L_E low and leaves R_T
+and R_F at x. The C-elements clear once L_T, L_F and R_E are all 0, which a pipeline in
+reset provides: every L_E is low, and the sender holds its rails low. The reset check
+therefore plays the sequence a user would apply, worked out from the statetable. RESET_B
+goes low from an all-x start, then the fewest inputs that clear every node and keep it clear
+after the release go to their levels one at a time, and then RESET_B is released. These are
+L_T, L_F and R_E at 0 for ovt_wchb, and A at 0 for ovt_celem2ib_r.
+
 ``tests/test_verilog_models.py`` runs these models in Icarus:
 
 - The macro netlist compiles with the kit's models under ``USE_POWER_PINS``, and a copy
@@ -199,15 +220,27 @@ with its power pins, for Yosys.
   output periods, powered and unpowered.
 - Every statetable row of both Liberty files is applied with x on the inputs it does not
   care about, from each held state it allows, and every vector with an x is applied from a
-  held 0, 1 and x. The model must give the next state that the row, or every reading of
-  the x, gives.
-- A reset from x takes the slowest clear of the Liberty, and an unpowered output is x.
+  held 0, 1 and x (each pair of them for two nodes). Every output must give the value that
+  the row, or every reading of the x, gives. Inputs outside the statetable are held at 1,
+  and for ovt_wchb RESET_B is also held at 0 and at x, which shows L_E against every state
+  of the rails.
+- In the reset sequence each output moves with its Liberty delay. Y of ovt_celem2ib_r
+  clears with the slowest clear (its ``ifnone`` path). In ovt_wchb L_E follows the RESET_B
+  arcs, and R_T and R_F clear with their R_E arcs under ``!L_T`` and ``!L_F``. Releasing the
+  reset of ovt_wchb while the rails are still x must fail. An unpowered output is x.
+- Two ovt_wchb stages, one of each sizing, pass four tokens after a reset from x, powered
+  and unpowered.
 - Yosys's ``hierarchy -check`` passes on the macro netlist with the kit's and our
-  powered black boxes.
+  powered black boxes, and on the two ovt_wchb stages.
+
+The ovt_wchb tests read a Liberty in ``tests/cases/verilog/`` that was made by hand in the
+form of ours, with made-up numbers, so they do not wait for the characteriser. Once our
+Liberty has ovt_wchb they run on its cells as well.
 
 Deliberate test bugs in ``tests/cases/verilog/`` (a hold row removed, the reset ``ifnone``
 removed or 2 ps slow against the 1 ps the check allows, a black box without VNB, a model
-with supplies only) are applied to a copy of ``verilog/`` and each must be caught.
+with supplies only, the two ovt_wchb C-elements on each other's data pin, a hold row removed
+from its R_F C-element) are applied to a copy of the models and each must be caught.
 
 Results
 -------
