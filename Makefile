@@ -135,10 +135,12 @@ $(BUILD)/block/ovtempo_rings.spice: $(BUILD)/block/ovtempo_rings.gds block/extra
 	@grep -q "^Error\|can't read\|invalid command" $(BUILD)/block/extract/magic.log && { tail -20 $(BUILD)/block/extract/magic.log; exit 1; } || true
 	test -s $@
 
-# hold bench at tt on the extracted C-elements, outside signoff
-hold: $(BUILD)/extracted/.done
-	python3 benches/hold_run.py --corner tt --dir $(BUILD)/hold \
-	    $(BUILD)/extracted/ovt_celem2_ref.spice $(BUILD)/extracted/ovt_celem2_lowvar.spice
+# Hold bench at tt on the extracted cells, outside signoff. The deck places ovt_wchb too,
+# so this fails until the ovt_wchb layouts are built and extracted.
+HOLD_NETLISTS := $(patsubst %,$(BUILD)/extracted/%.spice,ovt_celem2_ref ovt_celem2_lowvar \
+    ovt_wchb_ref ovt_wchb_lowvar)
+hold: $(HOLD_NETLISTS)
+	python3 benches/hold_run.py --corner tt --dir $(BUILD)/hold $(HOLD_NETLISTS)
 
 # rings bench at tt on the macro's extraction, outside signoff
 rings: block $(BUILD)/extracted/.done

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst of the four hold cases of each C-element, read from the hold deck's ngspice log."""
+"""Worst of the four hold cases of each cell, read from the hold deck's ngspice log."""
 
 import math
 import os
@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-CELLS = ("celem2_ref", "celem2_lowvar")
+CELLS = ("celem2_ref", "celem2_lowvar", "wchb_ref", "wchb_lowvar")
 CASES = ("y1_a1b0", "y1_a0b1", "y0_a1b0", "y0_a0b1")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

@@ -9,10 +9,15 @@ then moves one input so that they disagree and pushes a 5 uA, 5 ns current pulse
 of the rail that Y holds. The rows ``celem2_ref_hold`` and ``celem2_lowvar_hold`` ask for
 at least 0.9 in the worst of the four cases, at tt and ss (1.8 V, 85 C).
 
+ovt_wchb is built from two such C-elements, R_T = C(L_T, R_E) and R_F = C(L_F, R_E), so
+the bench gives its true rail the same four cases, with L_T as A, R_E as B, R_T as Y and
+the pulse into ``R_T_N``. The rows ``wchb_ref_hold`` and ``wchb_lowvar_hold`` ask for the
+same 0.9.
+
 Cases
 -----
 
-The deck ``benches/hold.sp`` places one instance of each cell for each case, eight in
+The deck ``benches/hold.sp`` places one instance of each cell for each case, sixteen in
 all, in one transient run. The input moves at 1 ns with a 100 ps ramp. The pulse starts
 at 5 ns with 10 ps edges and stays at 5 uA for 5 ns, so it carries 25 fC and ends at
 10.02 ns, and the output is read at 12.02 ns.
@@ -51,10 +56,47 @@ at 5 ns with 10 ps edges and stays at 5 uA for 5 ns, so it carries 25 fC and end
      - out of ``Y_N``
      - (VDD - v(Y)) / VDD
 
-The deck prints one figure for each cell and case, named ``celem2_<sizing>_<case>`` (for
-example ``celem2_lowvar_y0_a0b1``). The post script ``benches/hold_post.py`` reads them
-from the ngspice log and prints ``celem2_ref_held`` and ``celem2_lowvar_held``, the least
-of each cell's four. It prints nothing and exits with 1 when a case is missing, printed
+The ovt_wchb cases keep these names and levels, read for the true rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C-element pin
+     - ovt_wchb pin
+     - level
+   * - A
+     - L_T
+     - as A in the table above
+   * - B
+     - R_E
+     - as B in the table above
+   * - Y
+     - R_T
+     - held, and measured
+   * - ``Y_N``
+     - ``R_T_N``
+     - pulsed
+   * -
+     - L_F
+     - 0
+   * -
+     - RESET_B
+     - 1
+
+With L_F low no token comes on the false rail, and with RESET_B high the cell runs as it
+does after reset. The false rail's C-element then keeps R_F at 0 in every case. In the
+``y1`` cases R_E is high at the operating point, so that C-element's inputs disagree from
+the start and either value of R_F is a solution. Left alone, ngspice set R_F high in
+ovt_wchb_lowvar at tt and ss (R_T and R_F both high is no legal code), so the deck starts
+R_F at 0 with ``.ic`` in those four instances. A copy of the tt run with extra measures
+read R_F within 25 uV of 0 at 12.02 ns, and ``R_T_N`` moved by 25 mV in ``y1_a0b1`` and by
+69 mV in ``y0_a1b0`` of ovt_wchb_ref during the pulse.
+
+The deck prints one figure for each cell and case, named ``<cell>_<sizing>_<case>`` (for
+example ``celem2_lowvar_y0_a0b1`` or ``wchb_ref_y1_a1b0``). The post script
+``benches/hold_post.py`` reads them from the ngspice log and prints ``celem2_ref_held``,
+``celem2_lowvar_held``, ``wchb_ref_held`` and ``wchb_lowvar_held``, the least of each
+cell's four. It prints nothing and exits with 1 when a case is missing, printed
 twice, failed (ngspice's "failed" or "Error" on a measure) or not of the form
 ``name = number``. The least value is printed as ngspice gave it, because rounding could
 carry a figure such as 0.8999999 over the 0.9 bar.
@@ -68,25 +110,34 @@ for the corner, ``.temp``, ``.param vdd`` and then the deck) and ``cells.spice``
 (the extracted netlists, or the CDLs with ``--schematic``). It runs ``ngspice -b run.sp``
 there into ``run.log``, then starts the post script from the project's root with
 ``SIGNOFF_DIR`` set to the run folder, and the script reads ``$SIGNOFF_DIR/run.log``. The
-script's own output goes to ``post.log``, and a non-zero exit leaves both rows
+script's own output goes to ``post.log``, and a non-zero exit leaves every row
 unmeasured. ``signoff run signoff/ovtempo.toml --only spec,faults`` judged the same
 figures as ``signoff sim``.
 
+signoff supplies only the cells of its library list, and the deck places ovt_wchb, so
+until ovt_wchb is in that list ngspice stops on ``unknown subckt`` and all four rows go
+unmeasured, the ovt_celem2 rows included. ``signoff sim signoff/ovtempo.toml hold --corner
+tt`` did exactly that on 2026-12-20, and ``signoff run signoff/ovtempo.toml --only
+spec,faults`` then failed the open-feedback fault as well, because ``celem2_ref_hold``
+fails without it.
+
 ``make hold`` runs the same deck at tt without signoff, through ``benches/hold_run.py``,
-on the extracted netlists in ``build/extracted/``. The runner puts the deck's title line
-first, then ``.option scale=1e-6``, the kit's ``sky130.lib.spice`` section for the corner,
-the corner's temperature and supply from the locked limits file, and the netlists. It
-copies the kit's ``spinit`` into the run folder as ``.spiceinit`` and adds
-``num_threads=1``. Any ngspice error line fails the run, and the figures go through the
+on the extracted netlists in ``build/extracted/``, and fails until ovt_wchb has been
+extracted. The runner puts the deck's title line first, then ``.option scale=1e-6``, the
+kit's ``sky130.lib.spice`` section for the corner, the corner's temperature and supply
+from the locked limits file, and the netlists. It copies the kit's ``spinit`` into the
+run folder as ``.spiceinit`` and adds ``num_threads=1``. Any ngspice error line fails the run, and the figures go through the
 same code as the post script. The runner takes CDLs as well, which is how the test runs
 the schematics. Note that loading the models through ``.lib`` takes about 7 s more than
-signoff's separate includes, so a standalone run takes about 12 s.
+signoff's separate includes, so a standalone run of the sixteen instances takes about
+16 s.
 
 Results
 -------
 
-Both cells hold by a wide margin on their extracted netlists, and no case moves the
-output by as much as 0.1 % of the rail. The table gives the ngspice figures from ``signoff sim signoff/ovtempo.toml hold --corner tt`` and
+Both ovt_celem2 cells hold by a wide margin on their extracted netlists, and no case
+moves the output by as much as 0.1 % of the rail. The table gives the ngspice figures
+from ``signoff sim signoff/ovtempo.toml hold --corner tt`` and
 ``--corner ss``, on the extracted netlists of the layouts in the commit that added this
 bench.
 
@@ -125,9 +176,53 @@ bench.
      - 0.9996365
 
 At schematic level (``--schematic``) the worst cases are 0.9999874 (ref) and 0.9998272
-(lowvar) at tt, and 0.9999974 and 0.9997444 at ss. The rows ``wchb_ref_hold`` and
-``wchb_lowvar_hold`` read the same bench and stay unmeasured until ovt_wchb exists, so
-``signoff sim`` on this bench still exits with 1.
+(lowvar) at tt, and 0.9999974 and 0.9997444 at ss.
+
+ovt_wchb has no layout yet, so its figures are from its schematics. We ran
+``python3 benches/hold_run.py --corner tt`` (and ``--corner ss``) on 2026-12-20 with
+``build/extracted/ovt_celem2_ref.spice``, ``build/extracted/ovt_celem2_lowvar.spice``,
+``cells/ovt_wchb_ref.cdl`` and ``cells/ovt_wchb_lowvar.cdl``. The ovt_celem2 figures of
+that run equal the table above. The true rail holds about as well as the bare C-element.
+The ref sizing's worst cases are within 1e-7 of ovt_celem2_ref's at schematic level, and
+the lowvar sizing's are 2e-5 (tt) and 3e-5 (ss) below ovt_celem2_lowvar's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - ovt_wchb_ref, tt
+     - ovt_wchb_ref, ss
+     - ovt_wchb_lowvar, tt
+     - ovt_wchb_lowvar, ss
+   * - ``y1_a1b0``
+     - 0.9999999
+     - 1.0000000
+     - 0.9999045
+     - 0.9998493
+   * - ``y1_a0b1``
+     - 0.9999999
+     - 0.9999999
+     - 0.9999195
+     - 0.9998728
+   * - ``y0_a1b0``
+     - 0.9999876
+     - 0.9999985
+     - 0.9999452
+     - 0.9999082
+   * - ``y0_a0b1``
+     - 0.9999873
+     - 0.9999973
+     - 0.9998058
+     - 0.9997165
+   * - held (worst)
+     - 0.9999873
+     - 0.9999973
+     - 0.9998058
+     - 0.9997165
+
+A copy of ovt_wchb_ref with the true rail's keeper devices ``XMTNY`` and ``XMTPY``
+removed read -0.0002 in the worst case when it took the CDL's place in the tt run, so the
+pulse does reach ``R_T_N`` and the keeper is what holds it.
 
 The printed listing
 -------------------

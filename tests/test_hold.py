@@ -15,7 +15,10 @@ FIXTURES = ROOT / "tests" / "fixtures"
 LOG = CASES / "hold_run.out"
 CORNERS = ["tt", "ss"]
 HELD = ["y1_a1b0", "y1_a0b1", "y0_a1b0", "y0_a0b1"]
-NAMES = [f"celem2_{sizing}_{case}" for sizing in ("ref", "lowvar") for case in HELD]
+CELLS = ["celem2_ref", "celem2_lowvar", "wchb_ref", "wchb_lowvar"]
+NAMES = [f"{cell}_{case}" for cell in CELLS for case in HELD]
+RECORDED = {"celem2_ref_held": 0.9999907, "celem2_lowvar_held": 0.9997848,
+            "wchb_ref_held": 0.9999873, "wchb_lowvar_held": 0.9998058}
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
@@ -61,40 +64,43 @@ def refused(result, reason):
 def test_recorded_log_gives_the_least_case_of_each_cell():
     result = post(LOG)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "celem2_ref_held = 0.9999907\ncelem2_lowvar_held = 0.9997848\n"
+    assert result.stdout == "".join(f"{cell} = {value}\n" for cell, value in RECORDED.items())
 
 
 def test_log_is_found_through_signoff_dir(tmp_path):
     log_with(tmp_path)
     result = post(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"celem2_ref_held": 0.9999907,
-                                      "celem2_lowvar_held": 0.9997848}
+    assert figures(result.stdout) == RECORDED
 
 
 @pytest.mark.parametrize("order", ["rising", "falling"])
 @pytest.mark.parametrize("position", range(4))
 def test_least_wins_in_any_case(tmp_path, position, order):
     others = [0.93, 0.95, 0.97] if order == "rising" else [0.97, 0.95, 0.93]
-    ref = others[:position] + [0.61] + others[position:]
-    lowvar = others[:3 - position] + [0.72] + others[3 - position:]
-    values = dict(zip(NAMES, ref + lowvar))
+    least = {"celem2_ref": 0.61, "celem2_lowvar": 0.72, "wchb_ref": 0.63, "wchb_lowvar": 0.74}
+    values = []
+    for index, cell in enumerate(CELLS):
+        place = position if index % 2 == 0 else 3 - position
+        values += others[:place] + [least[cell]] + others[place:]
 
-    result = post(log_with(tmp_path, values))
+    result = post(log_with(tmp_path, dict(zip(NAMES, values))))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"celem2_ref_held": 0.61, "celem2_lowvar_held": 0.72}
+    assert figures(result.stdout) == {f"{cell}_held": value for cell, value in least.items()}
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("least, printed", [(0.8999999, "0.8999999"), (0.9, "0.9")])
-def test_figure_is_not_rounded_across_the_bar(tmp_path, least, printed):
+def test_figure_is_not_rounded_across_the_bar(tmp_path, cell, least, printed):
     values = {name: 0.99 for name in NAMES}
-    values["celem2_lowvar_y0_a1b0"] = least
+    values[f"{cell}_y0_a1b0"] = least
     result = post(log_with(tmp_path, values))
     assert result.returncode == 0, result.stderr
-    assert f"celem2_lowvar_held = {printed}\n" in result.stdout
+    assert f"{cell}_held = {printed}\n" in result.stdout
 
 
-@pytest.mark.parametrize("name", ["celem2_ref_y1_a1b0", "celem2_lowvar_y0_a0b1"])
+@pytest.mark.parametrize("name", ["celem2_ref_y1_a1b0", "celem2_lowvar_y0_a0b1",
+                                  "wchb_ref_y0_a1b0", "wchb_lowvar_y1_a0b1"])
 def test_missing_case_fails(tmp_path, name):
     refused(post(log_with(tmp_path, drop={name})), f"case {name} is missing")
 
@@ -103,27 +109,29 @@ def test_failed_measure_fails():
     refused(post(CASES / "hold_failed_measure.out"), "measure celem2_lowvar_y0_a0b1 failed")
 
 
-def test_failed_param_measure_fails(tmp_path):
-    path = log_with(tmp_path, drop={"celem2_ref_y0_a1b0"},
-                    extra=["celem2_ref_y0_a1b0  =   failed"])
-    refused(post(path), "measure celem2_ref_y0_a1b0 failed")
+@pytest.mark.parametrize("name", ["celem2_ref_y0_a1b0", "wchb_lowvar_y0_a1b0"])
+def test_failed_param_measure_fails(tmp_path, name):
+    path = log_with(tmp_path, drop={name}, extra=[f"{name}  =   failed"])
+    refused(post(path), f"measure {name} failed")
 
 
-def test_duplicated_case_fails(tmp_path):
-    path = log_with(tmp_path, extra=["celem2_ref_y1_a0b1  =  9.999999e-01"])
-    refused(post(path), "case celem2_ref_y1_a0b1 printed 2 times")
+@pytest.mark.parametrize("name", ["celem2_ref_y1_a0b1", "wchb_ref_y1_a0b1"])
+def test_duplicated_case_fails(tmp_path, name):
+    path = log_with(tmp_path, extra=[f"{name}  =  9.999999e-01"])
+    refused(post(path), f"case {name} printed 2 times")
 
 
+@pytest.mark.parametrize("name", ["celem2_ref_y0_a0b1", "wchb_lowvar_y1_a1b0"])
 @pytest.mark.parametrize("line", [
-    "celem2_ref_y0_a0b1  =  9.99x907e-01",
-    "celem2_ref_y0_a0b1  =",
-    "celem2_ref_y0_a0b1  =  nan",
-    "celem2_ref_y0_a0b1  9.999907e-01",
-    "celem2_ref_y0_a0b1  =  9.999907e-01 9.1e-01",
+    "{name}  =  9.99x907e-01",
+    "{name}  =",
+    "{name}  =  nan",
+    "{name}  9.999907e-01",
+    "{name}  =  9.999907e-01 9.1e-01",
 ])
-def test_garbled_line_fails(tmp_path, line):
-    path = log_with(tmp_path, drop={"celem2_ref_y0_a0b1"}, extra=[line])
-    refused(post(path), "unreadable line for celem2_ref_y0_a0b1")
+def test_garbled_line_fails(tmp_path, name, line):
+    path = log_with(tmp_path, drop={name}, extra=[line.format(name=name)])
+    refused(post(path), f"unreadable line for {name}")
 
 
 def test_missing_log_fails(tmp_path):
@@ -165,8 +173,9 @@ def test_runner_prints_every_case_and_the_worst(tmp_path):
     result = run_with(tmp_path, fake_ngspice(tmp_path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == NAMES + ["celem2_ref_held", "celem2_lowvar_held"]
+    assert list(found) == NAMES + list(RECORDED)
     assert found["celem2_lowvar_y0_a0b1"] == found["celem2_lowvar_held"] == 0.9997848
+    assert found["wchb_lowvar_y0_a0b1"] == found["wchb_lowvar_held"] == 0.9998058
     deck = (tmp_path / "run" / "tt" / "run.sp").read_text().splitlines()
     assert deck[0] == (ROOT / "benches" / "hold.sp").read_text().splitlines()[0]
     assert ".option scale=1e-6" in deck
@@ -217,10 +226,10 @@ def run_bench(folder, corner, netlists):
 def schematic_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hold")
     printed = printed_as_ref(folder / "printed.spice")
-    ours = [ROOT / "cells" / "ovt_celem2_ref.cdl", ROOT / "cells" / "ovt_celem2_lowvar.cdl"]
+    ours = [ROOT / "cells" / f"ovt_{cell}.cdl" for cell in CELLS]
     jobs = {(corner, kind): (folder / f"{kind}_{corner}", corner, netlists)
             for corner in CORNERS
-            for kind, netlists in (("ours", ours), ("printed", [printed, ours[1]]))}
+            for kind, netlists in (("ours", ours), ("printed", [printed, *ours[1:]]))}
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {key: pool.submit(run_bench, *job) for key, job in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
@@ -229,8 +238,8 @@ def schematic_runs(tmp_path_factory):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_printed_listing_flips_and_ours_hold(schematic_runs, corner):
     ours, printed = schematic_runs[corner, "ours"], schematic_runs[corner, "printed"]
-    assert ours["celem2_ref_held"] >= 0.9
-    assert ours["celem2_lowvar_held"] >= 0.9
+    for cell in CELLS:
+        assert ours[f"{cell}_held"] >= 0.9, cell
     assert printed["celem2_ref_held"] < 0.9
 
 

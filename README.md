@@ -13,7 +13,7 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 | `make test` | builds as `make` does, runs pytest, then `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`; it fails if either fails |
 | `make lib` | characterises every cell at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
 | `make block` | places and routes the ring macro, merges its GDS into `build/block/` and extracts it flat with Magic, with coupling capacitance, into `build/block/ovtempo_rings.spice` |
-| `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements, outside signoff |
+| `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements and ovt_wchb cells, outside signoff |
 | `make rings` | runs the rings bench (`benches/rings/rings.py`) at tt on the rings cut from the macro's extraction, outside signoff, into `build/rings/tt/` |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
 | `make bench-char` | runs one characterisation session for each of our cells at tt and prints its CPU seconds, transients, time points and peak memory; a benchmark, not a test |
