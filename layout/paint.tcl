@@ -188,8 +188,9 @@ proc column_edges {name strips lengths width} {
 }
 
 # Diffusion, gates, contacts, bars and channel poly bars of the strips. The columns of
-# gate $tied rise to a poly bar along the top of the cell. Returns the bus pads as a
-# dict of n<net> or p<net> to their x.
+# each gate in tied rise to a poly bar of their own along the top of the cell, so the
+# spans of two tied gates must not overlap. Returns the bus pads as a dict of n<net> or
+# p<net> to their x.
 proc draw_columns {edges strips nfet pfet tied} {
     global rule y
     array set e $edges
@@ -211,15 +212,17 @@ proc draw_columns {edges strips nfet pfet tied} {
     set poly1 [expr {$y(ndiff1) - $rule(poly_endcap)}]
     set poly2 [expr {$y(pdiff2) + $rule(poly_endcap)}]
     foreach xl $e(left) xr $e(right) gate $gates {
-        set top [expr {$gate eq $tied ? $y(bbar2) : $poly2}]
+        set top [expr {$gate in $tied ? $y(bbar2) : $poly2}]
         paint_um poly $xl $poly1 $xr $top
         paint_um $nfet $xl $y(ndiff1) $xr $y(ndiff2)
         paint_um $pfet $xl $y(pdiff1) $xr $y(pdiff2)
     }
-    set tiedcols [lsearch -all $gates $tied]
-    if {[llength $tiedcols] > 1} {
-        paint_um poly [lindex $e(left) [lindex $tiedcols 0]] $y(bbar1) \
-            [lindex $e(right) [lindex $tiedcols end]] $y(bbar2)
+    foreach gate $tied {
+        set tiedcols [lsearch -all -exact $gates $gate]
+        if {[llength $tiedcols] > 1} {
+            paint_um poly [lindex $e(left) [lindex $tiedcols 0]] $y(bbar1) \
+                [lindex $e(right) [lindex $tiedcols end]] $y(bbar2)
+        }
     }
 
     # diffusion contacts and their li1
@@ -287,7 +290,7 @@ proc draw_columns {edges strips nfet pfet tied} {
         set last [expr {$first + [llength [lindex $strip 0]] - 1}]
         for {set k $first} {$k < $last} {incr k} {
             set gate [lindex $gates $k]
-            if {$gate ne $tied && $gate eq [lindex $gates [expr {$k + 1}]]} {
+            if {$gate ni $tied && $gate eq [lindex $gates [expr {$k + 1}]]} {
                 paint_um poly [lindex $e(left) $k] $cbar1 [lindex $e(right) [expr {$k + 1}]] $cbar2
             }
         }
@@ -345,6 +348,91 @@ proc track_toward {x side} {
         nearest { return [expr {int(round($position))}] }
     }
     error "unknown side $side"
+}
+
+# One strip from sections of columns in a row, each section's last region being the
+# next one's first
+proc join_columns {sections} {
+    set gates {}
+    set regions {}
+    foreach section $sections {
+        lassign $section section_gates section_regions
+        if {[llength $regions] > 0} {
+            if {[lindex $regions end] ne [lindex $section_regions 0]} {
+                error "sections meet on {[lindex $regions end]} and {[lindex $section_regions 0]}"
+            }
+            set section_regions [lrange $section_regions 1 end]
+        }
+        lappend gates {*}$section_gates
+        lappend regions {*}$section_regions
+    }
+    return [list $gates $regions]
+}
+
+# C-element
+#
+# Twelve columns of y = C(a, b) with inner node yn, left to right: main stack (b a a b),
+# feedback pair and keeper (b a a y y b) and output inverter (yn yn). n1, p1, n2 and p2
+# name the stack and feedback nodes, which must differ between C-elements of one cell
+# because draw_columns joins the bars of a net. A mirrored C-element has its output
+# inverter on the left.
+proc celem_columns {a b y yn n1 p1 n2 p2 {mirror 0}} {
+    set gates [list $b $a $a $b $b $a $a $y $y $b $yn $yn]
+    set regions [list \
+        {VGND rail VPWR rail} \
+        [list $n1 bar $p1 bar] \
+        [list $yn wall $yn wall] \
+        [list $n1 bar $p1 bar] \
+        {VGND rail VPWR rail} \
+        [list $n2 bar $p2 bar] \
+        {VGND tab VPWR tab} \
+        [list $n2 bar $p2 bar] \
+        [list $yn wall $yn wall] \
+        [list $n2 bar $p2 bar] \
+        {VGND rail VPWR rail} \
+        [list $y wall $y wall] \
+        {VGND rail VPWR rail}]
+    if {$mirror} {
+        return [list [lreverse $gates] [lreverse $regions]]
+    }
+    return [list $gates $regions]
+}
+
+# Poly contacts and wiring of a C-element whose first column and first region have the
+# given indices in the strips. Contacts sit on the low track: b on column 0, a on 2 and
+# 5, y on 8 and yn on 10, with a and y set in from the wall beside them. a runs on the low
+# track between its contacts, yn on the up track from the first wall to a drop onto its
+# contact, and y on met1 over that drop to the output wall. Returns the x of the contacts
+# (b a1 a2 y yn) and of the walls (yn_wall y_wall).
+proc celem_wiring {edges column region {mirror 0}} {
+    global rule y
+    array set e $edges
+    set half [expr {$rule(contact) / 2.0}]
+
+    # a mirrored C-element counts its columns and regions from the right
+    set sign [expr {$mirror ? -1 : 1}]
+    foreach k {0 2 5 8 10} {
+        set index [expr {$mirror ? $column + 11 - $k : $column + $k}]
+        set lead($k) [lindex [if {$mirror} {set e(right)} else {set e(left)}] $index]
+        set middle($k) [expr {([lindex $e(left) $index] + [lindex $e(right) $index]) / 2.0}]
+    }
+    set inset [inset_contact_x 0]
+    set x(b) $middle(0)
+    set x(a1) [expr {$lead(2) + $sign * $inset}]
+    set x(a2) $middle(5)
+    set x(y) [expr {$lead(8) + $sign * $inset}]
+    set x(yn) [expr {$lead(10) + $sign * ($rule(poly_encl) + $half)}]
+    set x(yn_wall) [lindex $e(centre) [expr {$mirror ? $region + 10 : $region + 2}]]
+    set x(y_wall) [lindex $e(centre) [expr {$mirror ? $region + 1 : $region + 11}]]
+
+    foreach key {b a1 a2 y yn} {
+        poly_contact $x($key) x
+    }
+    track_li $x(a1) $x(a2) $y(low)
+    track_li $x(yn_wall) $x(yn) $y(up)
+    paint_um locali [expr {$x(yn) - $half}] [expr {$y(low) - $half}] [expr {$x(yn) + $half}] [expr {$y(up) + $half}]
+    met1_bus $y(low) [list $x(y) $x(y_wall)]
+    return [array get x]
 }
 
 # Empty cell on the row template for the strips of a sizing, with one LVTN rectangle over
