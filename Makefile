@@ -6,8 +6,9 @@ export PDK_ROOT PYTHON_EXE
 BUILD := build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-TOPOLOGIES := celem2 celem2ib_r
-CELLS := ovt_celem2_ref ovt_celem2_lowvar ovt_celem2ib_r_ref ovt_celem2ib_r_lowvar
+TOPOLOGIES := celem2 celem2ib_r wchb
+CELLS := ovt_celem2_ref ovt_celem2_lowvar ovt_celem2ib_r_ref ovt_celem2ib_r_lowvar \
+    ovt_wchb_ref ovt_wchb_lowvar
 # characterisation sessions, longest first (CPU seconds from make bench-char, doc/ci_times.rst)
 LONGEST_FIRST := ovt_celem2ib_r_lowvar ovt_celem2ib_r_ref ovt_celem2_lowvar ovt_celem2_ref
 
