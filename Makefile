@@ -10,7 +10,8 @@ TOPOLOGIES := celem2 celem2ib_r wchb
 CELLS := ovt_celem2_ref ovt_celem2_lowvar ovt_celem2ib_r_ref ovt_celem2ib_r_lowvar \
     ovt_wchb_ref ovt_wchb_lowvar
 # characterisation sessions, longest first (CPU seconds from make bench-char, doc/ci_times.rst)
-LONGEST_FIRST := ovt_celem2ib_r_lowvar ovt_celem2ib_r_ref ovt_celem2_lowvar ovt_celem2_ref
+LONGEST_FIRST := ovt_wchb_lowvar ovt_wchb_ref ovt_celem2ib_r_lowvar ovt_celem2ib_r_ref \
+    ovt_celem2_lowvar ovt_celem2_ref
 
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1 \
     sky130_fd_sc_hd__dlygate4sd3_1
@@ -161,12 +162,18 @@ pytest:
 signoff: all
 	signoff run signoff/ovtempo.toml
 
-# both configurations always run; either failing fails the target
+# Pytest runs on one core, so the two signoff runs go beside it rather than after it. Each
+# writes its own log, printed in turn once all three are done; any of them failing fails
+# the target.
 test: all
-	$(MAKE) pytest
-	signoff run signoff/ovtempo.toml; library=$$?; \
-	signoff run signoff/charcheck.toml; check=$$?; \
-	test $$library -eq 0 && test $$check -eq 0
+	rm -rf $(BUILD)/test
+	mkdir -p $(BUILD)/test
+	$(MAKE) pytest >$(BUILD)/test/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/ovtempo.toml >$(BUILD)/test/ovtempo.log 2>&1; library=$$?; \
+	signoff run signoff/charcheck.toml >$(BUILD)/test/charcheck.log 2>&1; check=$$?; \
+	wait $$tests; pytest=$$?; \
+	for log in pytest ovtempo charcheck; do echo "== $$log"; cat $(BUILD)/test/$$log.log; done; \
+	test $$pytest -eq 0 && test $$library -eq 0 && test $$check -eq 0
 
 clean:
 	rm -rf $(BUILD)

@@ -118,20 +118,33 @@ def edge_groups(planned, sides):
     return groups
 
 
-def slowest_sides(corner_delays):
-    """Indices of the side states that are the slowest at one or more screened points.
-    corner_delays[k] maps each point to the delay of side k there."""
+# A side state within this share of the slowest one at every screened point gives tables
+# close enough to the slowest that a second sweep is not worth its cost.
+SIDE_MARGIN = 0.01
+
+
+def slowest_sides(corner_delays, margin=SIDE_MARGIN):
+    """Indices of the side states to sweep: the one that is the slowest at most of the
+    screened points (the greater sum of delays on a tie), and every other that is slower
+    than it by more than margin at some point. corner_delays[k] maps each point to the
+    delay of side k there."""
     if not corner_delays:
         raise CharError("no side state was screened")
     points = set(corner_delays[0])
     if not points or any(set(delays) != points for delays in corner_delays):
         raise CharError("side states were screened at unequal points")
-    kept = set()
+    wins = [0] * len(corner_delays)
     for point in sorted(points):
         values = [delays[point] for delays in corner_delays]
         if any(value is None for value in values):
             raise CharError(f"side state without a delay at {point}")
-        kept.add(max(range(len(values)), key=lambda k: values[k]))
+        wins[max(range(len(values)), key=lambda k: values[k])] += 1
+    first = max(range(len(corner_delays)),
+                key=lambda k: (wins[k], sum(corner_delays[k].values())))
+    kept = {first}
+    for number, delays in enumerate(corner_delays):
+        if any(delays[point] > corner_delays[first][point] * (1 + margin) for point in points):
+            kept.add(number)
     return sorted(kept)
 
 

@@ -20,12 +20,17 @@ from search import bracket, greatest, least_by_margin, least_passing  # noqa: E4
 from session import CharError, Session, parse_measures, read_measures  # noqa: E402,F401
 
 HERE = Path(__file__).resolve().parent
-# The maximum time step of a point is a twentieth of its output transition, kept between
-# 1 ps and 20 ps. A point is run again at a finer step until its own transition allows
-# the step it ran at; an arc's first point starts at 20 ps.
+# The maximum time step of an arc's point is a twentieth of its fastest output transition,
+# kept between 1 ps and 100 ps. A point is run again at a finer step until its own
+# transitions allow the step it ran at; an arc's first point starts at 100 ps. Paths to a
+# stored state and the runs of constraint searches keep a 20 ps ceiling, since a run whose
+# output must stand still has no transition to set its step.
+ARC_STEP_PS = 100.0
 MAX_STEP_PS = 20.0
 MIN_STEP_PS = 1.0
 STEPS_PER_TRANSITION = 20
+# The side-state screen only ranks side states that run alike, at a tenth of the transition.
+SCREEN_STEPS_PER_TRANSITION = 10
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLE_TRIES = 10
 FIRST_SETTLE_NS = 1.0
@@ -239,8 +244,12 @@ def stop_time(end, step):
     return math.ceil(end / STOP_GRID) * STOP_GRID + step / 2
 
 
-def clamp_step(transition):
-    return min(MAX_STEP_PS * 1e-12, max(MIN_STEP_PS * 1e-12, transition / STEPS_PER_TRANSITION))
+def clamp_step(transition, most=MAX_STEP_PS):
+    return min(most * 1e-12, max(MIN_STEP_PS * 1e-12, transition / STEPS_PER_TRANSITION))
+
+
+def arc_step(transition, per_transition=STEPS_PER_TRANSITION):
+    return min(ARC_STEP_PS * 1e-12, max(MIN_STEP_PS * 1e-12, transition / per_transition))
 
 
 def next_settle(span, load, next_load):
@@ -248,6 +257,14 @@ def next_settle(span, load, next_load):
     transition at this one."""
     growth = 1 + SETTLE_GROWTH * (next_load / load - 1)
     return max(SETTLE_MIN_NS * 1e-9, SETTLE_SPANS * span * growth)
+
+
+def settle_across(span, loads, first, after):
+    """The settling time at loads[after] from the delay plus transition at loads[first],
+    grown over the loads between as if each had run."""
+    for k in range(first, after - 1):
+        span = next_settle(span, loads[k], loads[k + 1]) / SETTLE_SPANS
+    return next_settle(span, loads[after - 1], loads[after])
 
 
 def starts_alike(found, rests, vdd):
@@ -295,6 +312,7 @@ class Characteriser:
         self.starts = {}
         self.leads = {}
         self.rests = {}
+        self.per_transition = STEPS_PER_TRANSITION
 
     def load_commands(self, load):
         return [f"alter cload_{out} = {load:.6g}" for out in self.outputs]
@@ -606,8 +624,7 @@ class Characteriser:
                 raise CharError(f"{self.cell} {item['pin']} to {output} {out_edge}: output "
                                 f"edge outside its window (slew {slew:.3g}, load {load:.3g})")
             transition = second - first
-            wanted = clamp_step(transition) if wanted is None \
-                else min(wanted, clamp_step(transition))
+            wanted = min(wanted or 1.0, arc_step(transition, self.per_transition))
             outputs[output] = {"delay": values[f"dly{suffix}"], "transition": transition,
                                "swing": values[f"vend{suffix}"] - values[f"vstart{suffix}"],
                                "edge": out_edge}
@@ -637,10 +654,17 @@ class Characteriser:
                 raise CharError(f"no leakage state for {after}")
             leaks.append(leak)
         first_settles = [FIRST_SETTLE_NS * 1e-9] * len(group)
-        first_steps = [MAX_STEP_PS * 1e-12] * len(group)
+        first_steps = [ARC_STEP_PS * 1e-12] * len(group)
         paired = len(group) > 1
+        last_row = None
         for i, slew_ns in enumerate(slews):
+            if points is not None and not any(row == i for row, _ in points):
+                continue
             settles, steps = list(first_settles), list(first_steps)
+            # after a skipped row a point starts at the coarsest step and is refined
+            if last_row is not None and last_row != i - 1:
+                steps = [ARC_STEP_PS * 1e-12] * len(group)
+            last_row = i
             for j, load_pf in enumerate(loads):
                 if points is not None and (i, j) not in points:
                     continue
@@ -665,16 +689,15 @@ class Characteriser:
                     fastest = min(f["transition"] for f in figures)
                     if j == 0:
                         first_settles[number] = max(used[number], 4 * span)
-                        first_steps[number] = clamp_step(fastest)
+                        first_steps[number] = arc_step(fastest, self.per_transition)
                     # the supply's energy less leakage and what it put on the loads that
                     # rose, C_load * VDD^2 once an output has settled and a little less
-                    # within 1 % of the rail, shared among the outputs that switched
+                    # within 1 % of the rail; every output that switched gives the whole
                     energy = result["supply_charge"] * self.vdd \
                         - leaks[number] * result["window"]
                     for figure in figures:
                         if figure["edge"] == "rise":
                             energy -= load * self.vdd * figure["swing"]
-                    energy /= len(result["outputs"])
                     for output, figure in result["outputs"].items():
                         table = tables[number][output]
                         table["delay"][i][j] = figure["delay"] * 1e9
@@ -682,9 +705,13 @@ class Characteriser:
                         table["energy"][i][j] = energy * 1e12
                         table["pin_charge"][i][j] = result["pin_charge"]
                         table["step_ps"][i][j] = result["step"] * 1e12
-                    steps[number] = clamp_step(fastest)
-                    if j + 1 < columns:
-                        settles[number] = next_settle(span, load_pf, loads[j + 1])
+                    steps[number] = arc_step(fastest, self.per_transition)
+                    after = next((k for k in range(j + 1, columns)
+                                  if points is None or (i, k) in points), None)
+                    if after is not None:
+                        settles[number] = settle_across(span, loads, j, after)
+                        if after != j + 1:
+                            steps[number] = ARC_STEP_PS * 1e-12
         return tables
 
     def screen(self, planned, slews, loads, leakage):
@@ -700,7 +727,11 @@ class Characteriser:
                 key = edge_key(arc["pin"], side)
                 if key not in found:
                     item = {"pin": arc["pin"], "side": side, "outputs": switching(side)}
-                    found[key] = self.sweep([item], slews, loads, leakage, corners)[0]
+                    self.per_transition = SCREEN_STEPS_PER_TRANSITION
+                    try:
+                        found[key] = self.sweep([item], slews, loads, leakage, corners)[0]
+                    finally:
+                        self.per_transition = STEPS_PER_TRANSITION
         kept = []
         for arc in planned:
             if len(arc["sides"]) < 2:

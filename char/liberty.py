@@ -173,7 +173,6 @@ def cell_lines(result, spec, area):
     for output in logic.outputs:
         arcs = [arc for arc in result["arcs"] if arc.get("output", logic.output) == output]
         lines += output_lines(output, logic, spec, arcs, slews, loads, size)
-    lines.append("        }")
     if "statetable" in spec:
         table = spec["statetable"]
         text = Statetable(table["inputs"], table["node"], table["rows"]).text()

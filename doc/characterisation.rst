@@ -14,7 +14,9 @@ ovt_celem2ib_r_ref used to grow to 1.5 GB and spent about a third of its time on
 now stays near 80 MB. At its end it asks ngspice for the time points of all its runs
 (``rusage tranpoints``) and writes them into its JSON with its count of transients.
 ``make bench-char`` runs one session for each of our cells at tt and prints these with
-the CPU time and peak memory of each, and ``doc/ci_times.rst`` keeps the figures.
+the CPU time and peak memory of each, and ``doc/ci_times.rst`` keeps the figures. Its
+``BENCH_CELLS``, ``BENCH_CORNERS`` and ``BENCH_NETLISTS`` choose other cells, corners and
+netlists, so a cell can be measured on its schematic before it is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +53,44 @@ Arcs and stimulus
 For each arc in the cell table the driver works out, from the function or the statetable,
 every side state that lets the pin switch the output, and the output edge it gives. Where
 an arc has a ``when``, only side states that meet it count. When several side states
-switch the output, each is first simulated at the four corner points of the table, and
-only the side states that are the slowest at one of those points are swept over the whole
-grid. Every table then takes, point by point, the values of the one with the greatest
-delay. An arc whose pin moves the output both ways under one side state is refused. None
-of today's arcs has more than one side state, so the screen is held by
-``tests/test_char_cost.py`` on given delays only.
+switch the output, each is first simulated at the four corner points of the table. The
+side state that is the slowest at most of those points (the greater sum of delays on a
+tie) is swept over the whole grid, and so is any other that is more than 1 % slower than
+it at one of them. Every table then takes, point by point, the values of the one with the
+greatest delay. A side state that stays within 1 % of the swept one at all four points
+would move no table by more than that, well inside the 5 % that signoff's arcs check
+allows, and in ovt_wchb such near-equal pairs (the same arc with the other rail's input
+or RESET_B at either level) would have doubled a third of the sweeps. An arc whose pin moves the output both ways under one side state is refused.
+``tests/test_char_cost.py`` holds the screen on given delays, in both orders. ovt_wchb is
+the first cell whose arcs have several side states (up to six, with L_F, RESET_B and the
+other rail's node free under an arc of R_T), and its sessions keep one to two of them per
+arc. Points that the screen skips are not run, so a screened point that follows a gap in
+its row or column starts at the coarsest step and a settling time grown to its own load,
+and is refined from there. The screen only ranks side states that run alike, so its step
+is a tenth of the transition rather than the sweep's twentieth. In ovt_wchb_ref at tt
+this moved two arcs (RESET_B to L_E) to a side state of equal delay and no table by more
+than 0.03 %, and cut the screen's time points from 217 k to 123 k.
+
+A cell can have several outputs and several stored nodes. ovt_wchb has R_T, R_F and L_E,
+and a statetable of two nodes. Each arc in the cell table then names its output, and the
+statetable gives a ``state_function`` for each output (``IQ_T``, ``IQ_F`` and
+``!(IQ_T|IQ_F|!RESET_B)``). One transient measures every output that its edge switches,
+with every output carrying the point's load as signoff's arcs check loads them, so an L_T
+rise under ``R_E`` gives the R_T rise and the L_E fall of the same run. An edge that
+serves arcs of several outputs is run once for each of its points. Its run takes the
+finest step that any of its outputs asks for and the longest window. Its energy, less
+leakage and what the supply put on the rising loads, goes whole into the internal power of
+every output that it switched, so a power tool that adds the internal power of each
+output that toggles counts such an edge once for each of them. We first shared it equally
+among those outputs, but signoff's arcs check divides the supply's energy by the number
+of outputs that switch in one change of its own choosing, and where that change was a
+side state in which L_E stays low (R_F high or RESET_B low), ovt_wchb_ref's R_T energy
+from L_T read 79.6 fJ against 132.6 to 159.2 fJ in ngspice at tt (``make test`` on
+2026-12-20). A node that no single vector sets, such as R_T = 1 with R_F = 0, is reached
+by the shortest path from a vector that sets both nodes, one input change a step.
+``tests/test_char_outputs.py`` holds the two-node statetable against two Muller
+C-elements for every vector and state, the paths, the arcs of each output and the shared
+runs.
 
 A stored state is reached by a path of input vectors. The first sets the state whatever it
 held (for the C-element, both inputs equal), and the others change one input at a time
@@ -112,7 +146,8 @@ second arc runs alone.
      - charge from the VPWR source times the supply, from the edge to the end of the run,
        less leakage over that window, and when the output rises less the charge that the
        load took, C_load × VDD × the output's swing over the window (C_load × VDD² once it
-       has settled)
+       has settled), for each output that rose. Every output that the edge switched is given
+       the whole of it
    * - pin capacitance
      - charge from the input source over the swing, at input slew 0.053 ns and the smallest
        load, by the pin's own edge (rise and fall), and their mean
@@ -133,12 +168,23 @@ Time step
 ---------
 
 The maximum time step of a point is a twentieth of its output transition, kept between
-1 ps and 20 ps. A point is run again at the finer step when its own transition asks for
-it. ``tests/test_char.py`` holds the fastest ovt_celem2_ref point (slew 0.01 ns, load
+1 ps and 100 ps. A point is run again at the finer step when its own transition asks for
+it. The ceiling was 20 ps until ovt_wchb_lowvar, whose L_E rises through three L = 1.0 hvt
+pfets in series in up to 35 ns and whose runs then lasted up to 145 ns at 20 ps.
+``tests/test_char_outputs.py::test_slow_point_at_its_own_step_agrees_with_fixed_10ps``
+holds that edge (RESET_B rising, slew 1.5 ns, load 0.1813 pF, at tt), at its own 100 ps
+step, within 0.2 % of a run at a fixed 10 ps in delay and transition and 0.5 % in supply
+charge. When it was written the delays were 26.4623 and 26.4611 ns and the charges were
+equal to 0.01 fC. Paths to a stored state and constraint searches keep a 20 ps ceiling,
+because a run whose output must stand still has no transition to set its step. On the four
+cells built before, the change moved no delay or transition by more than 0.32 % and no
+energy by more than 0.42 % at tt and ss (ovt_celem2_lowvar's slowest B arc and
+ovt_celem2ib_r_lowvar's A rise energy), compared table by table with the Liberty that the
+20 ps ceiling gave.
+``tests/test_char.py`` holds the fastest ovt_celem2_ref point (slew 0.01 ns, load
 0.5 fF, at tt) within 0.5 ps of a run at a fixed 2 ps, in delay and transition. At a
 tenth of the transition the A to Y fall transition was 0.61 ps off, so the step was
-halved. The kit's inv_1 needs about 1 ps at its fastest points, and ovt_celem2_lowvar
-runs at 20 ps or close to it everywhere.
+halved. The kit's inv_1 needs about 1 ps at its fastest points.
 
 ngspice 45 can abort with "timestep too small" on the very last step when the stop time
 is a whole number of maximum steps. Stop times are therefore put half a step off that
@@ -171,6 +217,15 @@ Y carries ``internal_node`` and ``state_function``. Its arcs are split by ``when
 other input. Under ``B`` the pin A can only raise Y, so that timing group has only
 ``cell_rise`` and ``rise_transition``, and under ``!B`` only the fall tables. Each
 ``when`` has its ``sdf_cond``, its leakage and its internal power.
+
+ovt_wchb is one ``statetable ("L_T L_F R_E", "IQ_T IQ_F")`` of eight rows, one for each
+level of L_T, L_F and R_E, in which each node follows its own C-element. R_T and R_F carry
+``internal_node`` and ``state_function`` of their node, and L_E has only
+``state_function : "!(IQ_T|IQ_F|!RESET_B)"``, since RESET_B reaches only the NOR. The arcs
+of R_T are split by ``when`` on the other input of its C-element, as in ovt_celem2 (L_T
+under ``R_E`` and ``!R_E``, R_E under ``L_T`` and ``!L_T``), and those of R_F alike. The
+arcs of L_E from L_T, L_F, R_E and RESET_B have no ``when`` and take the slowest side
+state. Leakage is given for each of the 36 stable states, with R_T and R_F in its ``when``.
 
 The Verilog model holds state in a UDP. Its ``specify`` block gives one
 conditional path for each timing group, ``if (B) (A => Y) = (rise, fall)``, with the tt

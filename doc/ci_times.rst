@@ -142,3 +142,152 @@ at once, took 4476 CPU seconds, so CPU time on this machine moves by 20 % or so 
 else runs, and the figures are taken side by side. A time point costs about 250 to 400 us
 of CPU in the new sessions, while the old ones spent about a third of their time on
 piled-up results. The tt rows are what ``make bench-char`` prints.
+
+ovt_wchb
+--------
+
+ovt_wchb was measured on its schematics before it was drawn (its issue's first step), with
+``make bench-char BENCH_CELLS="ovt_wchb_ref ovt_wchb_lowvar" BENCH_NETLISTS='cells/{cell}.cdl'
+BENCH_CORNERS="tt_085C_1v80 ss_085C_1v80"``, four sessions at once on the 8-core machine.
+The first row of each pair is the characteriser of commit a4adee5, which measures every
+output that an edge switches in one run, with a 20 ps step ceiling. The second adds a
+100 ps ceiling and starts a screened point after a gap at the coarsest step and a
+settling time grown to its load (Characterisation, sections Arcs and stimulus and Time
+step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner, characteriser
+     - CPU s
+     - transients
+     - time points
+   * - ovt_wchb_ref, tt, a4adee5
+     - 511.4
+     - 1520
+     - 1.33 M
+   * - ovt_wchb_ref, tt, 100 ps ceiling
+     - 518.0
+     - 1674
+     - 1.02 M
+   * - ovt_wchb_ref, ss, a4adee5
+     - 555.1
+     - 1626
+     - 1.44 M
+   * - ovt_wchb_ref, ss, 100 ps ceiling
+     - 521.6
+     - 1707
+     - 1.03 M
+   * - ovt_wchb_lowvar, tt, a4adee5
+     - 847.5
+     - 1792
+     - 2.55 M
+   * - ovt_wchb_lowvar, tt, 100 ps ceiling
+     - 590.0
+     - 1815
+     - 1.29 M
+   * - ovt_wchb_lowvar, ss, a4adee5
+     - 874.4
+     - 1752
+     - 2.69 M
+   * - ovt_wchb_lowvar, ss, 100 ps ceiling
+     - 576.8
+     - 1729
+     - 1.25 M
+
+The four sessions took 2788 CPU seconds before and 2206 after. The schematic has one
+device where the extraction has two fingers, and a time point of the extracted ovt_wchb
+costs about twice as much. In one ngspice session that ran twenty transients of the
+extracted ovt_wchb_ref, a time point took 0.86 ms, 12.4 of its 17.6 s in device
+evaluation, while starting a run (its operating point) took about 25 ms. Time points are
+therefore the cost, and the extracted sessions would have taken about 118 CPU minutes at
+a4adee5 (its time points at the extracted cost per point), which is why the cost came down
+further before signoff saw the cell.
+
+Two more changes followed once the layout existed. A side state within 1 % of the swept one
+at all four screened points is no longer swept (16 swept side states for the 16 arcs of
+each sizing, against 23 and 24 without the margin), and the screen runs at a tenth of the
+transition instead of a twentieth. The extracted sessions below ran with
+``make bench-char BENCH_CORNERS="tt_085C_1v80 ss_085C_1v80"`` (all six cells, twelve
+sessions at once on 8 cores), and the last pair with ``char/bench.py`` on ovt_wchb alone at
+tt beside six other sessions, so their CPU seconds carry some contention.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner, characteriser
+     - CPU s
+     - transients
+     - time points
+   * - ovt_wchb_ref, tt, 1 % margin
+     - 718.6
+     - 1345
+     - 0.72 M
+   * - ovt_wchb_ref, ss, 1 % margin
+     - 737.8
+     - 1360
+     - 0.74 M
+   * - ovt_wchb_lowvar, tt, 1 % margin
+     - 920.5
+     - 1414
+     - 1.05 M
+   * - ovt_wchb_lowvar, ss, 1 % margin
+     - 966.1
+     - 1409
+     - 1.10 M
+   * - ovt_wchb_ref, tt, screen at a tenth
+     - 665.2
+     - 1304
+     - 0.63 M
+   * - ovt_wchb_lowvar, tt, screen at a tenth
+     - 929.9
+     - 1386
+     - 1.00 M
+
+The other four cells in the same twelve-session run took 580.8 CPU seconds at tt and 607.4
+at ss. With the coarser screen two arcs of ovt_wchb_ref (RESET_B to L_E) kept another side
+state than before, and no delay of that session moved by more than 0.03 %.
+
+Projection for all 18 cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The projection adds CPU minutes and halves them for two cores, as the measured runs above
+have come out close to that. The rows for cells not built yet are estimates: the kit's
+inv_1, nand2_1, nor3_1 sessions at tt_085C_1v80 (16.4, 30.7 and 39.1 CPU s on the kit's
+SPICE with the kit cells' 13-slew grid, ``char/bench.py`` on 2026-12-20) scaled to our
+7-slew grid and doubled for extracted fingers, ovt_dly_cs as four codes and ovt_dly_sc as
+eight codes of such an inverter with half again as many devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - CPU minutes
+     - source
+   * - ovt_celem2, ovt_celem2ib_r, tt and ss
+     - 20
+     - measured above (1188 s)
+   * - ovt_wchb, tt and ss
+     - 54
+     - measured above, ss taken as the 1 % margin run less the tt saving of the coarser
+       screen
+   * - kit cells of the characteriser check
+     - 2
+     - measured in CI
+   * - builds, pytest, signoff, benches and faults
+     - 22
+     - 17 measured on commit 91b4a1f, with about 5 more for ovt_wchb's logic and arcs checks
+       and tests, which the next 2-core run measures
+   * - ovt_inv_x1, ovt_inv_x2, ovt_nor3, ovt_ring_en (8 cells)
+     - 8
+     - estimate
+   * - ovt_dly_cs, ovt_dly_sc (4 cells)
+     - 28
+     - estimate
+   * - all
+     - 134
+     - about 67 minutes on two cores
+
+The projection passes 60 minutes by about 7, most of it the code-swept delay cells, and
+``signoff/pending`` holds it. The measured 2-core time with the six cells built so far is
+in the next section.

@@ -306,3 +306,61 @@ The lowvar lengths follow ovt_celem2_lowvar. The foot is in series with the main
 so it gets the main stack's length, and the reset pfet shares its gate column. Areas are
 signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml --only
 routed,drc,lvs,abutment,lef,pex``.
+
+ovt_wchb
+--------
+
+ovt_wchb is the weak-conditioned half buffer of the reference ("QDI Buffer - A More
+complicated example", sections Circuit implementation of a Buffer and Buffer chain). Two
+C-elements of ovt_celem2's circuit give R_T = C(L_T, R_E) and R_F = C(L_F, R_E), an
+inverter gives RESET = !RESET_B, and a NOR3 gives L_E = !(R_T | R_F | RESET). RESET_B
+reaches only the NOR3, so a stage empties under reset once its L_T, L_F and R_E are low,
+which a pipeline in reset provides: every L_E is low and the sender holds its rails low.
+The inner nodes ``R_T_N`` and ``R_F_N`` and the net ``RESET`` are labelled in the top cell.
+
+Layout
+~~~~~~
+
+One diffusion strip holds all 32 gate columns. From left to right they are the reset
+inverter (RESET_B RESET_B), the NOR3 (RESET R_F R_T R_T R_F RESET, mirrored about the L_E
+wall, with the pfets in series from VPWR in the order RESET, R_F, R_T), the true-rail
+C-element mirrored so that its output faces the NOR3, and the false-rail C-element. The
+C-element columns come from the same procedures in ``paint.tcl`` that draw ovt_celem2. The
+eight R_E columns share one poly bar over the pfet strip, and R_F crosses the true-rail
+C-element on a met1 line above the low track, so the L_E and R_T pins sit on low-track pads
+out from their walls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - nfet, pfet
+     - L reset inverter, NOR3, C-element main stacks, feedback, output inverters (um)
+     - width
+     - area (um2)
+   * - ovt_wchb_ref
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.5, 0.5, 0.5, 0.5, 0.5
+     - 57 sites
+     - 71.32
+   * - ovt_wchb_lowvar
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.5, 1.0, 1.0, 0.5, 1.0
+     - 76 sites
+     - 95.09
+
+The lowvar C-elements take ovt_celem2_lowvar's lengths. The NOR3 is in the handshake cycle,
+so it gets the long channel of the main stacks, and the reset inverter, which only acts at
+reset and release, stays short (``cells/ovt_wchb_lowvar.cdl`` gives the reasons). Areas are
+signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml --only
+drc,lvs,pex,lef,abutment,original,routed``.
+
+ovt_wchb_lowvar does not fit a row. Its 32 columns at these lengths take 34.96 um, and the
+two C-elements alone take about 26.7 um, so the middle of the cell lies more than 15 um
+from the kit's taps on either side, which Magic's LU.2 and LU.3 forbid, and the cell is
+wider than the 27.14 um that the macro's tap pattern leaves free in a row (taps 27.6 um
+apart, in a checkerboard). Every W = 1.0 um nfet needs two fingers in the 2.72 um row, so
+the columns cannot be folded. OpenROAD's detailed placement fails on a lowvar pipeline, and
+the macro holds only the ref one. The cell keeps all its other views and checks, and the
+two failures stand in ``signoff/pending`` until a two-row cell or other lengths are chosen.
+ovt_wchb_ref, at 26.22 um, passes LU.2 and LU.3 and fits between the macro's taps.

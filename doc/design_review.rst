@@ -10,17 +10,17 @@ plan was made later by reading alone, with nothing simulated. Its two cases are 
 and 11, from the issue "Cases from a second review of the plan". Both concern parts not
 built yet, so neither has been simulated here.
 
-The last column names the check that shows each fix holds. So far only ovt_celem2 and
-ovt_celem2ib_r in both sizings, their Liberty and Verilog, the hold bench, the ring macro
-(Muller pipelines, the STR of each sizing, the kit ring and the kit chains), the rings bench
-and the CDL lint exist, so several rows say "not built yet" with the planned check in
-parentheses. Finding 12 came from the first routed macro. Findings 13 to 17 come from a
+The last column names the check that shows each fix holds. So far only ovt_celem2,
+ovt_celem2ib_r and ovt_wchb in both sizings, their Liberty and Verilog, the hold bench, the
+ring macro (Muller pipelines, a WCHB pipeline of the ref sizing, the STR of each sizing,
+the kit ring and the kit chains), the rings bench and the CDL lint exist, so several rows
+say "not built yet" with the planned check in parentheses. Finding 12 came from the first routed macro. Findings 13 to 17 come from a
 review of the change that cuts the rings bench from the macro's extraction, in which one
 reviewer ran the first macro through a Magic extraction and a ring probe ("Design review of
-the architecture", section Review of the ring-bench change). Finding 18 comes from the
-review of the characteriser-cost and ovt_wchb change ("Design review of the
-architecture", section Review of the characteriser-cost and ovt_wchb change), and so far
-only its characteriser part is built.
+the architecture", section Review of the ring-bench change). Findings 18 to 20 come from
+the review of the characteriser-cost and ovt_wchb change ("Design review of the
+architecture", section Review of the characteriser-cost and ovt_wchb change). Of these,
+finding 18 is built, and 19 and 20 wait for the rtz bench.
 
 Findings
 --------
@@ -46,7 +46,12 @@ Findings
        least 0.56 um from both cell sides and its channel ends at y 2.16 or below. The rule
        table holds these keep-outs (ovtempo architecture, section Template).
      - signoff drc, abutment and routed on ovt_celem2_ref and ovt_celem2_lowvar, run in
-       CI (``make test``)
+       CI (``make test``). ovt_wchb_ref passes drc in the same run. Its abutment with
+       ovt_celem2_ref and a kit band cell corner to corner across a VPWR rail breaks
+       hvtp.1 and hvtp.2, the ref-cell corner case that ``signoff/pending`` lists, and the
+       macro keeps ref cells to R0 rows for it. ovt_wchb_lowvar fails LU.2 and LU.3
+       (latch-up distance to the row's taps), which is not this finding, and is listed
+       there too
    * - 2
      - serious
      - If the rtz chain starts with every rail high, it clears in the same order even with
@@ -100,7 +105,10 @@ Findings
        four cells.
      - The head flags are ovt_celem2 of the ring's sizing, and every ring drives its output
        pin through an ovt_inv_x2 of its sizing.
-     - not built yet (signoff routed on the ring macro)
+     - not built yet (signoff routed on the ring macro). Until the WCHB rings exist, a
+       four-stage pipeline of ovt_wchb_ref in the macro gives the routed check its use of
+       that cell. ovt_wchb_lowvar is 34.96 um wide, more than the 27.14 um between the
+       macro's taps, so OpenROAD cannot place it and ``signoff/pending`` lists its use
    * - 7
      - serious
      - signoff's 8 or 12 mismatch samples and the study's 40 seeds are independent draws.
@@ -242,17 +250,45 @@ Findings
        added cell records a 2-core CI time. The 60-minute limit stays.
      - The characteriser part. The eight sessions of the four built cells took 33.6 % of
        the CPU time of the old characteriser, run side by side on one machine, each
-       under 80 MB (``doc/ci_times.rst``). Each stored state is reached once at a 20 ps
+       under 80 MB (CI step times, section Characterisation sessions). Each stored state is reached once at a 20 ps
        step and held at the start of every run from it, a return edge shares its first
        edge's run where its nodes start where a run of its own would, charges are
        integrated by ngspice, and constraint searches start from the neighbouring point.
        make starts the sessions of our cells longest first (``LONGEST_FIRST``), and CI
-       took 20 min 1 s on 2 cores. Every built cell has one output, which each run
-       measures; ovt_wchb's three come with that cell. ``tests/test_char_cost.py`` holds the screen (the slowest side
-       state kept, given in both orders), the pairing of return edges, a lead too short
-       for an inner node, a bracket that misses and widens, the searches, and runs
-       against a second simulation. ovt_wchb's sessions are not measured yet, because
-       its netlist is not written yet (its issue measures them first)
+       took 20 min 1 s on 2 cores. ``tests/test_char_cost.py`` holds the screen (the
+       slowest side state kept, given in both orders, and one within 1 % of it not swept),
+       the pairing of return edges, a lead too short for an inner node, a bracket that
+       misses and widens, the searches, and runs against a second simulation. ovt_wchb
+       was measured with ``make bench-char`` on its schematics before it was drawn, at
+       2788 CPU seconds for its four sessions. A 100 ps step ceiling for slow edges, held
+       by ``tests/test_char_outputs.py`` against a 10 ps run, a 1 % margin before a second
+       side state is swept, and a coarser screen brought the extracted sessions to about
+       54 CPU minutes. One transient measures every output that an edge switches
+       (``tests/test_char_outputs.py``). The 2-core CI time with ovt_wchb is in CI step
+       times, section ovt_wchb. The projection for all 18 cells is about 67 minutes and
+       is listed in ``signoff/pending``
+   * - 19
+     - serious
+     - ngspice-45 runs an Icarus co-simulation once in a session. A second transient reports
+       "This VVP simulation has already run" and mismatched input counts and its measure
+       fails, ngspice hung after ``reset``, and two d_cosim instances in one circuit
+       crashed it. The second rtz start state would read 0 values, or hang, so a correct
+       build would fail ``wchb_*_rtz_tokens``.
+     - Source and bucket are one Verilog module with one d_cosim instance. rtz is a command
+       bench with one ngspice process for each start state and sizing, and a run lasts
+       until the bucket has been idle for a stated time at ss after the last value, so a
+       33rd or 34th value is not cut off.
+     - not built yet (rtz at tt and ss in signoff, and the reset-cut fault caught with 34
+       values)
+   * - 20
+     - moderate
+     - In the all-high start, stage 4 clears during reset while the bucket holds its enable
+       low, which is an illegal value and an out-of-order edge, so a correct build would
+       fail errors = 0.
+     - The bucket judges nothing while RESET_B is low, counts an error for a stage-4 rail
+       still high at release, and checks the order from release on. The first start state
+       no longer sets the bucket's enable high.
+     - not built yet (bucket tests on recorded sequences, and rtz in signoff)
 
 Other results
 -------------

@@ -114,16 +114,12 @@ script's own output goes to ``post.log``, and a non-zero exit leaves every row
 unmeasured. ``signoff run signoff/ovtempo.toml --only spec,faults`` judged the same
 figures as ``signoff sim``.
 
-signoff supplies only the cells of its library list, and the deck places ovt_wchb, so
-until ovt_wchb is in that list ngspice stops on ``unknown subckt`` and all four rows go
-unmeasured, the ovt_celem2 rows included. ``signoff sim signoff/ovtempo.toml hold --corner
-tt`` did exactly that on 2026-12-20, and ``signoff run signoff/ovtempo.toml --only
-spec,faults`` then failed the open-feedback fault as well, because ``celem2_ref_hold``
-fails without it.
+signoff supplies only the cells of its library list, so every cell that the deck places
+must be in that list, or ngspice stops on ``unknown subckt`` and every row goes
+unmeasured.
 
 ``make hold`` runs the same deck at tt without signoff, through ``benches/hold_run.py``,
-on the extracted netlists in ``build/extracted/``, and fails until ovt_wchb has been
-extracted. The runner puts the deck's title line first, then ``.option scale=1e-6``, the
+on the extracted netlists in ``build/extracted/``. The runner puts the deck's title line first, then ``.option scale=1e-6``, the
 kit's ``sky130.lib.spice`` section for the corner, the corner's temperature and supply
 from the locked limits file, and the netlists. It copies the kit's ``spinit`` into the
 run folder as ``.spiceinit`` and adds ``num_threads=1``. Any ngspice error line fails the run, and the figures go through the
@@ -178,13 +174,13 @@ bench.
 At schematic level (``--schematic``) the worst cases are 0.9999874 (ref) and 0.9998272
 (lowvar) at tt, and 0.9999974 and 0.9997444 at ss.
 
-ovt_wchb has no layout yet, so its figures are from its schematics. We ran
-``python3 benches/hold_run.py --corner tt`` (and ``--corner ss``) on 2026-12-20 with
-``build/extracted/ovt_celem2_ref.spice``, ``build/extracted/ovt_celem2_lowvar.spice``,
-``cells/ovt_wchb_ref.cdl`` and ``cells/ovt_wchb_lowvar.cdl``. The ovt_celem2 figures of
-that run equal the table above. The true rail holds about as well as the bare C-element.
-The ref sizing's worst cases are within 1e-7 of ovt_celem2_ref's at schematic level, and
-the lowvar sizing's are 2e-5 (tt) and 3e-5 (ss) below ovt_celem2_lowvar's.
+The ovt_wchb figures below are from the extracted netlists. We ran
+``python3 benches/hold_run.py --corner tt`` (and ``--corner ss``) on 2026-12-20 on
+``build/extracted/`` of commit 75796d8's layout, with both ovt_celem2 and both ovt_wchb
+netlists. The true rail holds about as well as the bare C-element: the worst cases are
+within 1e-6 of ovt_celem2_ref's for the ref sizing and 3e-5 and 5e-5 below
+ovt_celem2_lowvar's for the lowvar sizing at tt and ss. On the schematics the worst cases
+were 0.9999873 and 0.9999973 (ref) and 0.9998058 and 0.9997165 (lowvar) at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -196,29 +192,29 @@ the lowvar sizing's are 2e-5 (tt) and 3e-5 (ss) below ovt_celem2_lowvar's.
      - ovt_wchb_lowvar, ss
    * - ``y1_a1b0``
      - 0.9999999
-     - 1.0000000
-     - 0.9999045
-     - 0.9998493
+     - 0.9999999
+     - 0.9998645
+     - 0.9997497
    * - ``y1_a0b1``
      - 0.9999999
      - 0.9999999
-     - 0.9999195
-     - 0.9998728
+     - 0.9998878
+     - 0.9997935
    * - ``y0_a1b0``
-     - 0.9999876
-     - 0.9999985
-     - 0.9999452
-     - 0.9999082
+     - 0.9999915
+     - 0.9999987
+     - 0.9999063
+     - 0.9998129
    * - ``y0_a0b1``
-     - 0.9999873
-     - 0.9999973
-     - 0.9998058
-     - 0.9997165
+     - 0.9999905
+     - 0.9999943
+     - 0.9997515
+     - 0.9995872
    * - held (worst)
-     - 0.9999873
-     - 0.9999973
-     - 0.9998058
-     - 0.9997165
+     - 0.9999905
+     - 0.9999943
+     - 0.9997515
+     - 0.9995872
 
 A copy of ovt_wchb_ref with the true rail's keeper devices ``XMTNY`` and ``XMTPY``
 removed read -0.0002 in the worst case when it took the CDL's place in the tt run, so the

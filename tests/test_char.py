@@ -176,15 +176,17 @@ def truth(condition, inputs):
 
 def point_delays(cell):
     inputs = [pin.name for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
-    output = next(pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output")
+    outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
     # a clear and the plain arc of its release share a key, and so one specify path
     values = {}
-    for timing in output.find("timing"):
-        key = (timing.attributes["related_pin"], truth(timing.attributes.get("when"), inputs))
-        for kind in ("cell_rise", "cell_fall"):
-            for table in timing.find(kind):
-                assert kind not in values.setdefault(key, {}), (key, kind)
-                values[key][kind] = libertyread.table(table)[2][POINT[0]][POINT[1]]
+    for output in outputs:
+        for timing in output.find("timing"):
+            key = (timing.attributes["related_pin"], output.name,
+                   truth(timing.attributes.get("when"), inputs))
+            for kind in ("cell_rise", "cell_fall"):
+                for table in timing.find(kind):
+                    assert kind not in values.setdefault(key, {}), (key, kind)
+                    values[key][kind] = libertyread.table(table)[2][POINT[0]][POINT[1]]
     delays = {key: (found.get("cell_rise", found.get("cell_fall")),
                     found.get("cell_fall", found.get("cell_rise")))
               for key, found in values.items()}
@@ -206,9 +208,9 @@ def test_specify_delays_match_liberty_point(cell_name):
     inputs, expected = point_delays(libertyread.read(TT_LIBERTY).one("cell", cell_name))
 
     found = {}
-    pattern = r"^\s*(?:if \((.+)\) )?\((\w+) => \w+\) = \(([^,]+), ([^)]+)\);"
-    for condition, pin, rise, fall in re.findall(pattern, model.read_text(), re.M):
-        found[pin, truth(condition, inputs)] = (float(rise), float(fall))
+    pattern = r"^\s*(?:if \((.+)\) )?\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);"
+    for condition, pin, output, rise, fall in re.findall(pattern, model.read_text(), re.M):
+        found[pin, output, truth(condition, inputs)] = (float(rise), float(fall))
     assert found.keys() == expected.keys()
     for key, delays in found.items():
         assert delays == pytest.approx(expected[key], abs=1e-7), key

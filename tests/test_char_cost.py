@@ -32,12 +32,28 @@ def test_screen_keeps_the_slower_side_in_both_orders():
     assert slowest_sides([fast, slow]) == [1]
 
 
-def test_screen_keeps_every_side_that_is_slowest_somewhere():
+def test_screen_keeps_every_side_that_is_slowest_somewhere_by_more_than_the_margin():
     first = {(0, 0): 0.53, (0, 6): 2.10, (6, 0): 0.90, (6, 6): 2.60}
-    second = {(0, 0): 0.52, (0, 6): 2.09, (6, 0): 0.89, (6, 6): 2.61}
+    second = {(0, 0): 0.52, (0, 6): 2.09, (6, 0): 0.89, (6, 6): 2.64}
     third = {point: value - 0.05 for point, value in first.items()}
     assert slowest_sides([first, second, third]) == [0, 1]
     assert slowest_sides([third, second, first]) == [1, 2]
+
+
+@pytest.mark.parametrize("share, kept, reversed_kept", [(1.0099, [0], [1]),
+                                                       (1.0101, [0, 1], [0, 1])])
+def test_side_just_inside_the_margin_is_not_swept(share, kept, reversed_kept):
+    first = {(0, 0): 0.53, (0, 6): 2.10, (6, 0): 0.90, (6, 6): 2.60}
+    second = {(0, 0): 0.52, (0, 6): 2.09, (6, 0): 0.89, (6, 6): 2.60 * share}
+    assert slowest_sides([first, second]) == kept
+    assert slowest_sides([second, first]) == reversed_kept
+
+
+def test_screen_keeps_the_side_slowest_at_most_points_first():
+    first = {(0, 0): 0.53, (0, 6): 2.10, (6, 0): 0.90, (6, 6): 2.600}
+    second = {(0, 0): 0.52, (0, 6): 2.09, (6, 0): 0.89, (6, 6): 2.601}
+    assert slowest_sides([first, second]) == [0]
+    assert slowest_sides([second, first]) == [1]
 
 
 @pytest.mark.parametrize("delays", [

@@ -213,3 +213,53 @@ def test_liberty_output_without_arcs_fails():
     spec = cells["ovt_wchb_ref"]
     with pytest.raises(CharError):
         output_lines("R_F", cell_logic(spec), spec, [], [0.1], [0.001], "1_1")
+
+
+# the step of a slow point, against a run at a fixed 10 ps
+
+def test_slow_point_at_its_own_step_agrees_with_fixed_10ps(tmp_path):
+    from char import ARC_STEP_PS, Characteriser
+    cell, corner = "ovt_wchb_lowvar", "tt_085C_1v80"
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make first"
+    cells, corners = load_tables()
+    found = {}
+    for name, fixed in (("own", None), ("fixed", 10)):
+        runner = Characteriser(cell, cells[cell], dict(corners[corner], name=corner), netlist,
+                               tmp_path / name, fixed_step_ps=fixed)
+        try:
+            arc = next(arc for arc in plan_arcs(runner.logic, cells[cell]["arcs"])
+                       if arc["pin"] == "RESET_B" and arc["out_edge"] == "rise")
+            side = arc["sides"][0]
+            item = {"pin": "RESET_B", "side": side, "outputs": [("L_E", "rise")]}
+            results, _ = runner.group_point([item], 1.5e-9, 0.1813e-12, [120e-9],
+                                            [ARC_STEP_PS * 1e-12])
+        finally:
+            runner.close()
+        found[name] = results[0]
+    own, fixed = found["own"], found["fixed"]
+    print(f"delay {own['outputs']['L_E']['delay'] * 1e9:.4f} against "
+          f"{fixed['outputs']['L_E']['delay'] * 1e9:.4f} ns, transition "
+          f"{own['outputs']['L_E']['transition'] * 1e9:.4f} against "
+          f"{fixed['outputs']['L_E']['transition'] * 1e9:.4f} ns, supply charge "
+          f"{own['supply_charge'] * 1e15:.2f} against {fixed['supply_charge'] * 1e15:.2f} fC")
+    assert own["step"] == pytest.approx(ARC_STEP_PS * 1e-12)
+    for key in ("delay", "transition"):
+        assert own["outputs"]["L_E"][key] == pytest.approx(fixed["outputs"]["L_E"][key],
+                                                           rel=0.002), key
+    assert own["supply_charge"] == pytest.approx(fixed["supply_charge"], rel=0.005)
+
+
+# screened points across a gap in the row
+
+def test_settle_across_a_gap_grows_as_if_each_load_had_run():
+    from char import SETTLE_SPANS, next_settle, settle_across
+    loads = [0.0005, 0.0013, 0.0035, 0.0094]
+    assert settle_across(1e-9, loads, 0, 1) == next_settle(1e-9, loads[0], loads[1])
+    stepped = next_settle(next_settle(1e-9, loads[0], loads[1]) / SETTLE_SPANS,
+                          loads[1], loads[2])
+    assert settle_across(1e-9, loads, 0, 2) == pytest.approx(stepped)
+    assert settle_across(1e-9, loads, 0, 3) > settle_across(1e-9, loads, 0, 2) \
+        > settle_across(1e-9, loads, 0, 1)
+    # a third of the load's growth for each step, not for the whole gap
+    assert settle_across(1e-9, loads, 0, 3) < next_settle(1e-9, loads[0], loads[3])

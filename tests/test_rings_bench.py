@@ -26,8 +26,9 @@ EXTRACTION = BUILD / "block" / "ovtempo_rings.spice"
 VERILOG = ROOT / "block" / "ovtempo_rings.v"
 CASES = ROOT / "tests" / "cases" / "rings"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-OWN = ["ovt_celem2_ref", "ovt_celem2_lowvar", "ovt_celem2ib_r_ref", "ovt_celem2ib_r_lowvar"]
-PIPELINES = ["pipe_ref", "pipe_lowvar", "rpipe_ref", "rpipe_lowvar"]
+OWN = ["ovt_celem2_ref", "ovt_celem2_lowvar", "ovt_celem2ib_r_ref", "ovt_celem2ib_r_lowvar",
+       "ovt_wchb_ref"]
+PIPELINES = ["pipe_ref", "pipe_lowvar", "rpipe_ref", "rpipe_lowvar", "wpipe_ref"]
 LIMITS = {row["name"]: row for row in
           tomllib.loads((ROOT / "signoff" / "ovtempo.limits.toml").read_text())["spec"]}
 

@@ -60,6 +60,9 @@ def answer(name, command, inputs):
     found = re.search(r"\bfind\s.*\bat=(\S+)", command)
     if found:
         return f"{output(inputs, float(found.group(1))):.6g}"
+    mean = re.search(r"\bavg\s+v\(.*\bto=(\S+)", command)
+    if mean:
+        return f"{output(inputs, float(mean.group(1))):.6g}"
     delayed = re.search(r"\btd=(\S+)", command)
     if name in AFTER and delayed:
         return f"{float(delayed.group(1)) + AFTER[name]:.9g}"

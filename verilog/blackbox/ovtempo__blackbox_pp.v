@@ -81,4 +81,58 @@ module ovt_celem2ib_r_lowvar (
     input VPB;
     input VNB;
 endmodule
+
+(* blackbox *)
+module ovt_wchb_ref (
+    R_T,
+    R_F,
+    L_E,
+    L_T,
+    L_F,
+    R_E,
+    RESET_B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+);
+    output R_T;
+    output R_F;
+    output L_E;
+    input L_T;
+    input L_F;
+    input R_E;
+    input RESET_B;
+    input VPWR;
+    input VGND;
+    input VPB;
+    input VNB;
+endmodule
+
+(* blackbox *)
+module ovt_wchb_lowvar (
+    R_T,
+    R_F,
+    L_E,
+    L_T,
+    L_F,
+    R_E,
+    RESET_B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+);
+    output R_T;
+    output R_F;
+    output L_E;
+    input L_T;
+    input L_F;
+    input R_E;
+    input RESET_B;
+    input VPWR;
+    input VGND;
+    input VPB;
+    input VNB;
+endmodule
 `default_nettype wire

@@ -10,13 +10,13 @@ mismatch. The design is described in `doc/`, starting with `doc/design_notes.rst
 | command | what it does |
 |---|---|
 | `make` | builds every view from source under `build/` (layouts, GDS, LEF, extracted netlists, Liberty and Verilog), the ring macro and the Liberty of the kit-cell check |
-| `make test` | builds as `make` does, runs pytest, then `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`; it fails if either fails |
+| `make test` | builds as `make` does, then runs pytest beside `signoff run signoff/ovtempo.toml` and `signoff run signoff/charcheck.toml`, and prints the three logs in that order; it fails if any fails |
 | `make lib` | characterises every cell at tt and ss (85 C, 1.8 V) and refreshes `lib/` and `verilog/` |
 | `make block` | places and routes the ring macro, merges its GDS into `build/block/` and extracts it flat with Magic, with coupling capacitance, into `build/block/ovtempo_rings.spice` |
 | `make hold` | runs the hold testbench (`benches/hold.sp`) at tt on the extracted C-elements and ovt_wchb cells, outside signoff |
 | `make rings` | runs the rings bench (`benches/rings/rings.py`) at tt on the rings cut from the macro's extraction, outside signoff, into `build/rings/tt/` |
 | `make charcheck` | characterises four kit cells at the kit's tt_025C_1v80 into `build/charcheck/` |
-| `make bench-char` | runs one characterisation session for each of our cells at tt and prints its CPU seconds, transients, time points and peak memory; a benchmark, not a test |
+| `make bench-char` | runs one characterisation session for each of our cells at tt and prints its CPU seconds, transients, time points and peak memory; a benchmark, not a test. `BENCH_CELLS`, `BENCH_CORNERS` and `BENCH_NETLISTS` (a pattern with `{cell}`, such as `cells/{cell}.cdl` for a cell not drawn yet) change what it runs |
 | `make compare-lib` | compares the committed Liberty with a fresh build, table by table, and fails on any value that moved more than 0.5 % (1 ps or 0.1 fF for values below those) |
 
 `make lef` copies freshly written LEF into `lef/` for committing, and `make lib` does the
@@ -57,12 +57,12 @@ the macro's ports against the black boxes.
 | view | files | notes |
 |---|---|---|
 | LEF | `lef/<cell>.lef` | written by Magic |
-| Liberty | `lib/ovtempo__tt_085C_1v80.lib`, `lib/ovtempo__ss_085C_1v80.lib` | every cell; the C-elements are `statetable` cells |
+| Liberty | `lib/ovtempo__tt_085C_1v80.lib`, `lib/ovtempo__ss_085C_1v80.lib` | every cell; the C-elements and ovt_wchb are `statetable` cells |
 | Verilog model | `verilog/<cell>.v` | a state-holding UDP and a `specify` block with delays from one table point; power pins are ports under `USE_POWER_PINS`, as in the kit's models |
 | powered black boxes | `verilog/blackbox/ovtempo__blackbox_pp.v` | every cell with its power pins, for Yosys beside the kit's `sky130_fd_sc_hd__blackbox_pp.v` |
 
-The Liberty files hold every cell (ovt_celem2 and ovt_celem2ib_r, each in the ref and
-lowvar sizings). The C-elements are `statetable` cells, which Yosys reads only as black
+The Liberty files hold every cell (ovt_celem2, ovt_celem2ib_r and ovt_wchb, each in the ref
+and lowvar sizings). The C-elements and ovt_wchb are `statetable` cells, which Yosys reads only as black
 boxes, so read them with `read_liberty -lib lib/ovtempo__tt_085C_1v80.lib`. Without `-lib`
 Yosys refuses the file. OpenSTA reads it as it is. A Liberty read with `-lib` gives no power
 ports, so a powered netlist is checked against the black-box file instead:
@@ -92,6 +92,14 @@ which is 0.525 and 0.591 of the periods of the extracted macro in ngspice at tt 
 91b4a1f, recorded in `tests/cases/verilog/str_run.out`). Each stage there fires from A, once
 under each level of B_N, so the period is twice the sum of those two A arcs, and
 `test_str_period_is_twice_the_two_data_arcs` holds it to that.
+
+An edge of ovt_wchb that switches two outputs (an L_T rise gives R_T and L_E) carries its
+whole internal energy in the power tables of both, so adding the internal power of every
+output that toggles counts that edge twice.
+
+ovt_wchb's RESET_B reaches only its NOR, so a reset from x pulls L_E low and leaves R_T
+and R_F at x. They clear once L_T, L_F and R_E are low, as in a pipeline under reset, where
+every L_E is low and the sender holds its rails low.
 
 ovt_celem2 has no reset, so a Muller pipeline of it that starts at x stays x in simulation.
 A copy of the STR testbench that printed the macro's ref Muller pipeline, with its request
