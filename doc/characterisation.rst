@@ -288,8 +288,8 @@ L_T, L_F and R_E at 0 for ovt_wchb, and A at 0 for ovt_celem2ib_r.
 - Yosys's ``hierarchy -check`` passes on the macro netlist with the kit's and our
   powered black boxes, and on the two ovt_wchb stages.
 
-The ovt_wchb tests read a Liberty in ``tests/cases/verilog/`` that was made by hand in the
-form of ours, with made-up numbers, so they do not wait for the characteriser. Once our
+The ovt_wchb tests read a Liberty in ``tests/cases/verilog/`` that was written for them in
+the form of ours, with made-up numbers, so they do not wait for the characteriser. Once our
 Liberty has ovt_wchb they run on its cells as well.
 
 Deliberate test bugs in ``tests/cases/verilog/`` (a hold row removed, the reset ``ifnone``

@@ -266,11 +266,11 @@ def test_black_boxes_are_the_generator_output(tmp_path):
         assert (tmp_path / f"{name}.v").read_text() == (ROOT / "verilog" / f"{name}.v").read_text()
 
 
-# ovt_wchb, from the hand-made Liberty
+# ovt_wchb, from the fixture Liberty
 
-WCHB_LIBERTY = CASES / "wchb_handmade.lib"
+WCHB_LIBERTY = CASES / "wchb_fixture.lib"
 WCHB_CELLS = ["ovt_wchb_ref", "ovt_wchb_lowvar"]
-# the hand-made cells, and the committed ones once our Liberty has them
+# the fixture cells, and the committed ones once our Liberty has them
 WCHB_SOURCES = [(WCHB_LIBERTY, name) for name in WCHB_CELLS] + \
     [(TT_LIBERTY, name) for name in cell_names() if name.startswith("ovt_wchb")]
 WCHB_IDS = [f"{liberty.stem}-{name}" for liberty, name in WCHB_SOURCES]
