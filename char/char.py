@@ -244,8 +244,8 @@ def stop_time(end, step):
     return math.ceil(end / STOP_GRID) * STOP_GRID + step / 2
 
 
-def clamp_step(transition, most=MAX_STEP_PS):
-    return min(most * 1e-12, max(MIN_STEP_PS * 1e-12, transition / STEPS_PER_TRANSITION))
+def clamp_step(transition):
+    return min(MAX_STEP_PS * 1e-12, max(MIN_STEP_PS * 1e-12, transition / STEPS_PER_TRANSITION))
 
 
 def arc_step(transition, per_transition=STEPS_PER_TRANSITION):
