@@ -275,9 +275,9 @@ eight codes of such an inverter with half again as many devices.
      - 2
      - measured in CI
    * - builds, pytest, signoff, benches and faults
-     - 22
-     - 17 measured on commit 91b4a1f, with about 5 more for ovt_wchb's logic and arcs checks
-       and tests, which the next 2-core run measures
+     - 24
+     - the 2-core run below took 99.5 CPU minutes in all, which less the rows above for the
+       six built cells leaves about 24 (17 on commit 91b4a1f, before ovt_wchb)
    * - ovt_inv_x1, ovt_inv_x2, ovt_nor3, ovt_ring_en (8 cells)
      - 8
      - estimate
@@ -285,9 +285,50 @@ eight codes of such an inverter with half again as many devices.
      - 28
      - estimate
    * - all
-     - 134
-     - about 67 minutes on two cores
+     - 136
+     - about 68 minutes on two cores
 
-The projection passes 60 minutes by about 7, most of it the code-swept delay cells, and
+The projection passes 60 minutes by about 8, most of it the code-swept delay cells, and
 ``signoff/pending`` holds it. The measured 2-core time with the six cells built so far is
 in the next section.
+
+Two cores with ovt_wchb
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``taskset -c 0,1 /usr/bin/time -v env -i PATH="$PATH" HOME=<empty folder> CI=true bash
+.ci/run`` in a fresh clone of commit 187d55b beside the shared folder took 50 min 20 s wall
+and 99.5 CPU minutes (5778.9 s user, 193.6 s system), and passed. The clone's write times,
+counted from the clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - done at
+   * - both Magic runs
+     - 9 s
+   * - extraction, the kit cells' four sessions and their Liberty
+     - 87 s
+   * - OpenROAD
+     - 94 s
+   * - ovt_wchb_lowvar at tt and ss, started first
+     - 900 and 1011 s
+   * - ovt_wchb_ref at tt and ss
+     - 1505 and 1712 s
+   * - ovt_celem2ib_r_lowvar, ovt_celem2ib_r_ref, ovt_celem2 (tt and ss each)
+     - 1732 to 2200 s
+   * - merged macro GDS and its flat extraction, which make ran last
+     - 2161 and 2197 s
+   * - both Liberty files
+     - 2200 s
+
+From there pytest and the two signoff runs ran side by side for 13.6 minutes. Pytest took
+13 min 25 s (673 passed, 3 expected failures), against about 7 minutes alone on one core
+in the earlier run. Signoff printed arcs 629 s, logic 436 s, spec 334 s (in which the rings
+bench took 3.56 minutes at tt and 2.52 at ss, against its ``minutes`` of 5) and faults
+179 s. ovtempo ended SIGNOFF OPEN with every failure on the pending list, and charcheck
+SIGNOFF PASS. The same commit's parent, f38df11, took 23 min 11 s wall and 91.6 CPU minutes
+on six cores (``taskset -c 2-7``), run at the same time on the other cores.
+
+The rings bench's 3.56 minutes at tt is its slowest time yet, with pytest and four signoff
+checks on the same two cores, so its ``minutes`` of 5 now leaves a margin of 1.4.

@@ -264,8 +264,8 @@ Findings
        by ``tests/test_char_outputs.py`` against a 10 ps run, a 1 % margin before a second
        side state is swept, and a coarser screen brought the extracted sessions to about
        54 CPU minutes. One transient measures every output that an edge switches
-       (``tests/test_char_outputs.py``). The 2-core CI time with ovt_wchb is in CI step
-       times, section ovt_wchb. The projection for all 18 cells is about 67 minutes and
+       (``tests/test_char_outputs.py``). With ovt_wchb, CI took 50 min 20 s on 2 cores
+       (CI step times, section ovt_wchb). The projection for all 18 cells is about 68 minutes and
        is listed in ``signoff/pending``
    * - 19
      - serious
