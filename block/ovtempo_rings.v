@@ -1,4 +1,4 @@
-// Muller pipelines, a WCHB pipeline, STRs of ovt_celem2ib_r, a kit ring and two kit chains, for the
+// Muller and WCHB pipelines, STRs of ovt_celem2ib_r, a kit ring and two kit chains, for the
 // ring macro
 
 module ovtempo_rings (
@@ -29,6 +29,13 @@ module ovtempo_rings (
     wpipe_ref_r_t,
     wpipe_ref_r_f,
     wpipe_ref_l_e,
+    wpipe_lowvar_l_t,
+    wpipe_lowvar_l_f,
+    wpipe_lowvar_r_e,
+    wpipe_lowvar_reset_b,
+    wpipe_lowvar_r_t,
+    wpipe_lowvar_r_f,
+    wpipe_lowvar_l_e,
     str_ref_reset_b,
     str_ref_out,
     str_lowvar_reset_b,
@@ -73,6 +80,14 @@ module ovtempo_rings (
   output wpipe_ref_r_t;
   output wpipe_ref_r_f;
   output wpipe_ref_l_e;
+
+  input  wpipe_lowvar_l_t;
+  input  wpipe_lowvar_l_f;
+  input  wpipe_lowvar_r_e;
+  input  wpipe_lowvar_reset_b;
+  output wpipe_lowvar_r_t;
+  output wpipe_lowvar_r_f;
+  output wpipe_lowvar_l_e;
 
   input  str_ref_reset_b;
   output str_ref_out;
@@ -992,6 +1007,103 @@ module ovtempo_rings (
   sky130_fd_sc_hd__buf_1 wpipe_ref_ebuf (
     .A(wpipe_ref_e0),
     .X(wpipe_ref_l_e),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  // lowvar WCHB pipeline
+  wire wpipe_lowvar_t0;
+  wire wpipe_lowvar_t1;
+  wire wpipe_lowvar_t2;
+  wire wpipe_lowvar_t3;
+  wire wpipe_lowvar_f0;
+  wire wpipe_lowvar_f1;
+  wire wpipe_lowvar_f2;
+  wire wpipe_lowvar_f3;
+  wire wpipe_lowvar_e0;
+  wire wpipe_lowvar_e1;
+  wire wpipe_lowvar_e2;
+  wire wpipe_lowvar_e3;
+
+  ovt_wchb_lowvar wpipe_lowvar_stage0 (
+    .L_T(wpipe_lowvar_l_t),
+    .L_F(wpipe_lowvar_l_f),
+    .R_E(wpipe_lowvar_e1),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t0),
+    .R_F(wpipe_lowvar_f0),
+    .L_E(wpipe_lowvar_e0),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_lowvar wpipe_lowvar_stage1 (
+    .L_T(wpipe_lowvar_t0),
+    .L_F(wpipe_lowvar_f0),
+    .R_E(wpipe_lowvar_e2),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t1),
+    .R_F(wpipe_lowvar_f1),
+    .L_E(wpipe_lowvar_e1),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_lowvar wpipe_lowvar_stage2 (
+    .L_T(wpipe_lowvar_t1),
+    .L_F(wpipe_lowvar_f1),
+    .R_E(wpipe_lowvar_e3),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t2),
+    .R_F(wpipe_lowvar_f2),
+    .L_E(wpipe_lowvar_e2),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  ovt_wchb_lowvar wpipe_lowvar_stage3 (
+    .L_T(wpipe_lowvar_t2),
+    .L_F(wpipe_lowvar_f2),
+    .R_E(wpipe_lowvar_r_e),
+    .RESET_B(wpipe_lowvar_reset_b),
+    .R_T(wpipe_lowvar_t3),
+    .R_F(wpipe_lowvar_f3),
+    .L_E(wpipe_lowvar_e3),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_lowvar_tbuf (
+    .A(wpipe_lowvar_t3),
+    .X(wpipe_lowvar_r_t),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_lowvar_fbuf (
+    .A(wpipe_lowvar_f3),
+    .X(wpipe_lowvar_r_f),
+    .VPWR(VPWR),
+    .VGND(VGND),
+    .VPB(VPWR),
+    .VNB(VGND)
+  );
+
+  sky130_fd_sc_hd__buf_1 wpipe_lowvar_ebuf (
+    .A(wpipe_lowvar_e0),
+    .X(wpipe_lowvar_l_e),
     .VPWR(VPWR),
     .VGND(VGND),
     .VPB(VPWR),

@@ -321,46 +321,152 @@ The inner nodes ``R_T_N`` and ``R_F_N`` and the net ``RESET`` are labelled in th
 Layout
 ~~~~~~
 
-One diffusion strip holds all 32 gate columns. From left to right they are the reset
-inverter (RESET_B RESET_B), the NOR3 (RESET R_F R_T R_T R_F RESET, mirrored about the L_E
-wall, with the pfets in series from VPWR in the order RESET, R_F, R_T), the true-rail
-C-element mirrored so that its output faces the NOR3, and the false-rail C-element. The
-C-element columns come from the same procedures in ``paint.tcl`` that draw ovt_celem2. The
-eight R_E columns share one poly bar over the pfet strip, and R_F crosses the true-rail
-C-element on a met1 line above the low track, so the L_E and R_T pins sit on low-track pads
-out from their walls.
+Each sizing is one diffusion strip. From left to right it holds the reset inverter, the
+NOR3 (RESET R_F R_T R_T R_F RESET, mirrored about the L_E wall, with the pfets in series
+from VPWR in the order RESET, R_F, R_T), the true-rail C-element mirrored so that its
+output faces the NOR3, and the false-rail C-element. The R_E columns share one poly bar
+over the pfet strip, and R_F crosses the true-rail C-element on a met1 line above the low
+track, so the L_E and R_T pins sit on low-track pads out from their walls.
+
+ovt_wchb_ref has 32 gate columns. Its reset inverter is two fingers (RESET_B RESET_B)
+and its C-elements are ovt_celem2's twelve columns, drawn by the same procedures in
+``paint.tcl``.
+
+ovt_wchb_lowvar has 27. Its holding devices are L = 0.15 um, too short to enclose a poly
+contact, and its feedback pairs and reset inverter are one 0.5 um finger each, so it uses
+the short C-element of ``paint.tcl``: B A A B, then A Y Y B, then Y_N Y_N, with the regions
+below. The two keeper fingers run from n2 to Y_N and back, so no net needs a diffusion
+break. Between them Y_N is a bus, not a wall, which leaves the channel free for the
+keeper's poly contact on the bar joining its two fingers. That bus reaches the up track
+through its pfet side and the Y_N wall of the main stack through a met1 line at the
+n-contact height. A sits on the long main-stack column and on the middle of the short
+feedback column, which gets a poly pad of its own, and runs between them on the low track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - nfet strip
+     - pfet strip
+     - routed by
+   * - 0, 4, 8, 10
+     - VGND
+     - VPWR
+     - li1 straight to the rail
+   * - 1, 3
+     - n1
+     - p1
+     - li1 bar between the strip and the rail
+   * - 5, 7
+     - n2
+     - p2
+     - li1 bar between the strip and the rail
+   * - 2
+     - Y_N
+     - Y_N
+     - li1 wall across the channel
+   * - 6
+     - Y_N
+     - Y_N
+     - bus: met1 to the wall of region 2 on the nfet side, li1 down to the up track on the
+       pfet side
+   * - 9
+     - Y
+     - Y
+     - li1 wall across the channel
+
+The one-finger reset inverter leaves RESET at the end of the strip, and a wall there would
+come within 0.05 um of RESET_B's contact. So RESET is a bus on both sides, joined by a
+strip of li1 beside the diffusion, one li1 space clear of the contact's pad, and it reaches
+the NOR3's RESET contact on the up track.
 
 .. list-table::
    :header-rows: 1
 
    * - sizing
      - nfet, pfet
-     - L reset inverter, NOR3, C-element main stacks, feedback, output inverters (um)
+     - L signal path, holding devices, reset inverter (um)
      - width
      - area (um2)
    * - ovt_wchb_ref
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 0.5, 0.5, 0.5, 0.5, 0.5
+     - 0.5, 0.5, 0.5
      - 57 sites
      - 71.32
    * - ovt_wchb_lowvar
      - nfet_01v8, pfet_01v8_hvt
-     - 0.5, 1.0, 1.0, 0.5, 1.0
-     - 76 sites
-     - 95.09
+     - 0.93, 0.15, 0.15
+     - 58 sites
+     - 72.57
 
-The lowvar C-elements take ovt_celem2_lowvar's lengths. The NOR3 is in the handshake cycle,
-so it gets the long channel of the main stacks, and the reset inverter, which only acts at
-reset and release, stays short (``cells/ovt_wchb_lowvar.cdl`` gives the reasons). Areas are
-signoff's ``area_um2`` figures from ``signoff run signoff/ovtempo.toml --only
-drc,lvs,pex,lef,abutment,original,routed``.
+The signal path is the C-elements' main stacks and output inverters and the NOR3, each
+W = 1.0 um as two fingers. The holding devices are the output keepers (two fingers) and
+the feedback pairs (one finger each). ``cells/ovt_wchb_lowvar.cdl`` gives the reason for
+each group. Areas are signoff's ``area_um2`` figures from ``signoff run
+signoff/ovtempo.toml --only drc,lvs,lef,original,pex``.
 
-ovt_wchb_lowvar does not fit a row. Its 32 columns at these lengths take 34.96 um, and the
-two C-elements alone take about 26.7 um, so the middle of the cell lies more than 15 um
-from the kit's taps on either side, which Magic's LU.2 and LU.3 forbid, and the cell is
-wider than the 27.14 um that the macro's tap pattern leaves free in a row (taps 27.6 um
-apart, in a checkerboard). Every W = 1.0 um nfet needs two fingers in the 2.72 um row, so
-the columns cannot be folded. OpenROAD's detailed placement fails on a lowvar pipeline, and
-the macro holds only the ref one. The cell keeps all its other views and checks, and the
-two failures stand in ``signoff/pending`` until a two-row cell or other lengths are chosen.
-ovt_wchb_ref, at 26.22 um, passes LU.2 and LU.3 and fits between the macro's taps.
+ovt_wchb_lowvar fits one row between the macro's taps. By the layout's own column rule (L
+plus 0.28 um a column, 0.56 um at each side) its 27 columns take 18 x 0.93 + 9 x 0.15 +
+26 x 0.28 + 1.12 = 26.49 um, and 58 sites are 26.68 um, so the strip is centred with
+0.655 um on each side. At L = 0.94 um it would still fit by that rule (26.67 um), but the
+lowvar rule asks for 0.93 and the drawn cell passes DRC and LVS with it, so we drew 0.93.
+Its middle lies 13.3 um from either side, inside the 15 um that Magic's LU.2 and LU.3 allow
+from a tap, and the macro places its pipeline between taps 27.6 um apart.
+
+
+Outputs in the macro
+~~~~~~~~~~~~~~~~~~~~
+
+The lowvar outputs are much weaker than ref's, and the Liberty limits will have to cover
+what they really drive. The table gives, for each output, the stage of the macro's
+pipeline whose net carries the most capacitance at ss and the slowest transition table of
+that output at that load, from ``python3 char/macro_loads.py --cell <cell> --liberty
+lib/ovtempo__ss_085C_1v80.lib`` on this change's macro extraction and Liberty. The load is
+every extracted capacitor on the net, coupling ones counted as to ground, plus the input
+capacitance of the pins it drives (our ss Liberty, and the kit's tt_025C_1v80 Liberty for
+the kit buffers at the pipeline's end). Every transition is within 0.01 ns at an input
+slew of 0.0531 ns and of 1.5 ns, because each output is driven from an inner node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, output
+     - net
+     - wire + pins (fF)
+     - slowest transition at ss (ns)
+     - table
+   * - ovt_wchb_lowvar, L_E
+     - wpipe_lowvar_e2
+     - 12.39 + 28.84 = 41.24
+     - 8.35
+     - rise from RESET_B
+   * - ovt_wchb_lowvar, R_T
+     - wpipe_lowvar_t0
+     - 8.96 + 14.44 = 23.40
+     - 2.38
+     - rise from L_T when R_E
+   * - ovt_wchb_lowvar, R_F
+     - wpipe_lowvar_f0
+     - 9.90 + 14.34 = 24.24
+     - 2.57
+     - rise from L_F when R_E
+   * - ovt_wchb_ref, L_E
+     - wpipe_ref_e2
+     - 17.12 + 30.88 = 47.99
+     - 2.53
+     - rise from RESET_B
+   * - ovt_wchb_ref, R_T
+     - wpipe_ref_t1
+     - 15.01 + 15.16 = 30.18
+     - 0.74
+     - rise from L_T when R_E
+   * - ovt_wchb_ref, R_F
+     - wpipe_ref_f1
+     - 16.95 + 15.06 = 32.01
+     - 0.81
+     - rise from L_F when R_E
+
+L_E rises through three hvt pfets in series, each L = 0.93 um, and its edge at 41 fF is
+5.6 times the kit inv_1 grid's 1.5 ns. ``tests/test_macro_loads.py`` holds the L_E figure
+against a plain ngspice deck of the extracted cell released from reset at that load (8.354
+ns from the table against 8.356 ns simulated).

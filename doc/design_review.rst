@@ -12,7 +12,7 @@ built yet, so neither has been simulated here.
 
 The last column names the check that shows each fix holds. So far only ovt_celem2,
 ovt_celem2ib_r and ovt_wchb in both sizings, their Liberty and Verilog, the hold bench, the
-ring macro (Muller pipelines, a WCHB pipeline of the ref sizing, the STR of each sizing,
+ring macro (Muller pipelines, a WCHB pipeline of each sizing, the STR of each sizing,
 the kit ring and the kit chains), the rings bench and the CDL lint exist, so several rows
 say "not built yet" with the planned check in parentheses. Finding 12 came from the first routed macro. Findings 13 to 17 come from a
 review of the change that cuts the rings bench from the macro's extraction, in which one
@@ -20,7 +20,11 @@ reviewer ran the first macro through a Magic extraction and a ring probe ("Desig
 the architecture", section Review of the ring-bench change). Findings 18 to 20 come from
 the review of the characteriser-cost and ovt_wchb change ("Design review of the
 architecture", section Review of the characteriser-cost and ovt_wchb change). Of these,
-finding 18 is built, and 19 and 20 wait for the rtz bench.
+finding 18 is built, and 19 and 20 wait for the rtz bench. Findings 21 to 25 come from
+the review of the lowvar rule and the Liberty limits ("Design review of the architecture",
+section Review of the lowvar rule and the Liberty limits), made by reading alone. Of these,
+finding 24 is built with the redrawn ovt_wchb_lowvar, and the others wait for the Liberty
+limits and ``make sta``.
 
 Findings
 --------
@@ -46,12 +50,11 @@ Findings
        least 0.56 um from both cell sides and its channel ends at y 2.16 or below. The rule
        table holds these keep-outs (ovtempo architecture, section Template).
      - signoff drc, abutment and routed on ovt_celem2_ref and ovt_celem2_lowvar, run in
-       CI (``make test``). ovt_wchb_ref passes drc in the same run. Its abutment with
-       ovt_celem2_ref and a kit band cell corner to corner across a VPWR rail breaks
-       hvtp.1 and hvtp.2, the ref-cell corner case that ``signoff/pending`` lists, and the
-       macro keeps ref cells to R0 rows for it. ovt_wchb_lowvar fails LU.2 and LU.3
-       (latch-up distance to the row's taps), which is not this finding, and is listed
-       there too
+       CI (``make test``). ovt_wchb_ref and ovt_wchb_lowvar pass drc in the same run, the
+       latter since it was redrawn to 58 sites (LU.2 and LU.3 had failed at 76). The
+       abutment of ovt_wchb_ref with ovt_celem2_ref and a kit band cell corner to corner
+       across a VPWR rail breaks hvtp.1 and hvtp.2, the ref-cell corner case of finding 12,
+       and the macro keeps ref cells to R0 rows for it
    * - 2
      - serious
      - If the rtz chain starts with every rail high, it clears in the same order even with
@@ -106,9 +109,9 @@ Findings
      - The head flags are ovt_celem2 of the ring's sizing, and every ring drives its output
        pin through an ovt_inv_x2 of its sizing.
      - not built yet (signoff routed on the ring macro). Until the WCHB rings exist, a
-       four-stage pipeline of ovt_wchb_ref in the macro gives the routed check its use of
-       that cell. ovt_wchb_lowvar is 34.96 um wide, more than the 27.14 um between the
-       macro's taps, so OpenROAD cannot place it and ``signoff/pending`` lists its use
+       four-stage pipeline of ovt_wchb of each sizing in the macro gives the routed check
+       its use of that cell. ovt_wchb_lowvar joined the macro once it was redrawn to 58
+       sites (26.68 um), inside the 27.14 um between the macro's taps
    * - 7
      - serious
      - signoff's 8 or 12 mismatch samples and the study's 40 seeds are independent draws.
@@ -169,12 +172,13 @@ Findings
        cells meeting corner to corner across a shared VPWR rail, with kit cells on the
        other diagonal, leave two HVTP pieces touching at a point, and KLayout reports
        hvtp.1 and hvtp.2 there. signoff's abutment sample passed ovt_celem2_ref without
-       hitting this arrangement.
+       hitting this arrangement. It hit it once ovt_wchb_ref joined the library, and no
+       longer does since ovt_wchb_lowvar went to 58 sites, so the sample is no test of it.
      - lowvar cells use hvt pfets and draw the full band. ref cells are placed in R0 rows
        only, so no VPWR rail has one on both sides. No cell-level fix exists for ref (any
        band ends at the row edge come within 0.38 um of each other at some site offset),
        so the rule stays listed as a miss in ``signoff/pending``
-       (``miss:abutment:ovt_celem2_ref_corner``).
+       (``miss:abutment:ref_cell_corners``).
      - signoff routed (KLayout DRC of the macro), run in CI
    * - 13
      - serious
@@ -289,6 +293,65 @@ Findings
        still high at release, and checks the order from release on. The first start state
        no longer sets the bucket's enable high.
      - not built yet (bucket tests on recorded sequences, and rtz in signoff)
+
+   * - 21
+     - serious
+     - A max_capacitance set where each output reaches 1.5 ns at ss falls below the loads
+       the cells drive in their own rings. ovt_celem2ib_r_lowvar's Y reaches 1.5 ns at
+       about 13.6 fF and drives about 34 fF in the STR, the 76-site ovt_wchb_lowvar's R_T
+       was at 1.568 ns already at 0.5 fF, and ovt_wchb_ref's L_E reaches it at about 26 fF
+       against the 30.9 fF of the R_E it drives. Every lowvar net would be flagged and
+       every table extrapolated.
+     - Each cell's grid covers what it really sees: slews up to 1.5 times the slowest edge
+       reaching its inputs in the macro at ss, loads up to twice its heaviest output load
+       there. An input's max_transition is its grid's largest slew, and an output's
+       max_capacitance is where it reaches the library's largest slew. A grid whose first
+       point already passes that fails the session.
+     - not built yet (a test that each output's max_capacitance covers its heaviest macro
+       load, and ``make sta`` in ``make test``). The heaviest loads and transitions of the
+       redrawn ovt_wchb_lowvar in the macro are in the design notes, section ovt_wchb
+   * - 22
+     - serious
+     - Grids of their own for each output break the one transient that measures every
+       output of an edge. For ovt_wchb_ref at ss, R_T's grid would end near 79 fF and L_E's
+       near 26 fF, so an L_T edge at R_T's top load makes L_E fall about 0.6 ns (45 %)
+       slower than signoff's arcs deck allows, which loads every output alike.
+     - One grid for each cell, shared by its outputs. max_capacitance stays a value of each
+       pin.
+     - not built yet (signoff arcs on ovt_wchb once the grids change)
+   * - 23
+     - serious
+     - ovt_wchb's RESET_B is no statetable input. With L_T = R_E = 1 the C-elements hold 1
+       through reset, so a clear level would fail ("RESET_B does not clear the state"), and
+       there is no recovery, removal or pulse width to simulate 30 % short.
+     - No reset constraints on ovt_wchb. Its RESET_B to L_E arcs stay. A pipeline clears as
+       L_E ripples back, and the README gives the reset length of four stages from the rtz
+       bench.
+     - the Liberty of both sizings has no reset constraint on ovt_wchb (signoff liberty and
+       logic in CI). The reset length waits for the rtz bench
+   * - 24
+     - serious
+     - Counted with the layout's own column rule, a signal path at L = 0.93 um with every
+       short device in two 0.5 um fingers is 32 columns and 28.64 um, 63 sites, and no
+       W = 1.0 um finger fits the strip.
+     - 58 sites (27 columns, 26.49 um) hold only with the feedback pairs and the reset
+       inverter as one W = 0.5 um finger each and the output keeper as two. The drawn cell's
+       width comes from its generator, the signal-path L comes down if it must, and the
+       spread probe is run again on the drawn sizing and its extraction.
+     - ovt_wchb_lowvar drawn by ``layout/wchb.tcl`` at 58 sites with a signal path of
+       L = 0.93 um (LEF size 26.68 by 2.72 um), passing signoff drc (LU.2 and LU.3 among
+       Magic's rules, with the cell between taps), lvs and routed, which places its
+       four-stage pipeline in the macro, in CI. The probe on the schematic and on the
+       extraction is in the design notes, section ovt_wchb, Sizing
+   * - 25
+     - moderate
+     - The kit ships no Liberty at 85 C and 1.8 V (its nearest are tt_100C_1v80 and
+       ss_100C_1v60), so ``make sta`` would time the kit ring, the inv_1 stand-ins and the
+       buffers at another voltage and temperature than our cells, and step 8's period
+       cross-check would compare unlike runs.
+     - The kit cells that the macro uses are characterised at tt_085C_1v80 and
+       ss_085C_1v80 by our characteriser on their own SPICE, and ``make sta`` reads those.
+     - not built yet (``make sta`` and, in step 8, the period cross-check)
 
 Other results
 -------------

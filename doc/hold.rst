@@ -175,12 +175,16 @@ At schematic level (``--schematic``) the worst cases are 0.9999874 (ref) and 0.9
 (lowvar) at tt, and 0.9999974 and 0.9997444 at ss.
 
 The ovt_wchb figures below are from the extracted netlists. We ran
-``python3 benches/hold_run.py --corner tt`` (and ``--corner ss``) on 2026-12-20 on
-``build/extracted/`` of commit 75796d8's layout, with both ovt_celem2 and both ovt_wchb
-netlists. The true rail holds about as well as the bare C-element: the worst cases are
-within 1e-6 of ovt_celem2_ref's for the ref sizing and 3e-5 and 5e-5 below
-ovt_celem2_lowvar's for the lowvar sizing at tt and ss. On the schematics the worst cases
-were 0.9999873 and 0.9999973 (ref) and 0.9998058 and 0.9997165 (lowvar) at tt and ss.
+``python3 benches/hold_run.py --corner tt`` (and ``--corner ss``) on 2026-12-21 on
+``build/extracted/`` of the change that redrew ovt_wchb_lowvar at 58 sites, with both
+ovt_celem2 and both ovt_wchb netlists. The ref figures are those of the first layout
+(commit 75796d8) to the last digit. The true rail holds about as well as the bare
+C-element: the worst cases are within 1e-6 of ovt_celem2_ref's for the ref sizing, and
+within 3e-5 of the rail for the lowvar sizing, whose keepers and feedback pairs are now
+L = 0.15 um. The short keepers hold better than the L = 0.5 um ones of the 76-site sizing,
+which read 0.9997515 at tt and 0.9995872 at ss. On the schematics the worst cases are
+0.9999873 and 0.9999973 (ref) and 0.9999891 and 0.9999743 (lowvar) at tt and ss, with the
+CDLs in place of the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -193,28 +197,28 @@ were 0.9999873 and 0.9999973 (ref) and 0.9998058 and 0.9997165 (lowvar) at tt an
    * - ``y1_a1b0``
      - 0.9999999
      - 0.9999999
-     - 0.9998645
-     - 0.9997497
+     - 0.9999851
+     - 0.9999661
    * - ``y1_a0b1``
      - 0.9999999
      - 0.9999999
-     - 0.9998878
-     - 0.9997935
+     - 0.9999866
+     - 0.9999702
    * - ``y0_a1b0``
      - 0.9999915
      - 0.9999987
-     - 0.9999063
-     - 0.9998129
+     - 0.9999943
+     - 0.9999862
    * - ``y0_a0b1``
      - 0.9999905
      - 0.9999943
-     - 0.9997515
-     - 0.9995872
+     - 0.9999752
+     - 0.9999391
    * - held (worst)
      - 0.9999905
      - 0.9999943
-     - 0.9997515
-     - 0.9995872
+     - 0.9999752
+     - 0.9999391
 
 A copy of ovt_wchb_ref with the true rail's keeper devices ``XMTNY`` and ``XMTPY``
 removed read -0.0002 in the worst case when it took the CDL's place in the tt run, so the

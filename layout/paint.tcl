@@ -435,6 +435,88 @@ proc celem_wiring {edges column region {mirror 0}} {
     return [array get x]
 }
 
+# Short C-element
+#
+# Ten columns of y = C(a, b) for holding devices too short to carry a poly contact of
+# their own, left to right: main stack (b a a b), feedback pair and keeper (a y y b) and
+# output inverter (yn yn). The feedback pair is one finger each and the keeper two, so
+# no net needs a diffusion break. yn between the keeper's fingers is no wall but a bus on
+# both sides, which leaves the channel free for the keeper's contact on its poly bar.
+proc celem_short_columns {a b y yn n1 p1 n2 p2 {mirror 0}} {
+    set gates [list $b $a $a $b $a $y $y $b $yn $yn]
+    set regions [list \
+        {VGND rail VPWR rail} \
+        [list $n1 bar $p1 bar] \
+        [list $yn wall $yn wall] \
+        [list $n1 bar $p1 bar] \
+        {VGND rail VPWR rail} \
+        [list $n2 bar $p2 bar] \
+        [list $yn bus $yn bus] \
+        [list $n2 bar $p2 bar] \
+        {VGND rail VPWR rail} \
+        [list $y wall $y wall] \
+        {VGND rail VPWR rail}]
+    if {$mirror} {
+        return [list [lreverse $gates] [lreverse $regions]]
+    }
+    return [list $gates $regions]
+}
+
+# poly contact on a column too short to enclose it, with a poly pad of its own
+proc short_contact {x} {
+    global rule y
+    set half [expr {$rule(contact) / 2.0}]
+    set pad_x [expr {$half + $rule(poly_encl)}]
+    set pad_y [expr {$half + $rule(poly_encl_dir)}]
+    paint_um poly [expr {$x - $pad_x}] [expr {$y(low) - $pad_y}] [expr {$x + $pad_x}] [expr {$y(low) + $pad_y}]
+    poly_contact $x x
+}
+
+# Contacts and wiring of a short C-element, as celem_wiring does for the full one: b on
+# column 0, a on 2 (set in from the wall) and on the middle of 4, y on the keeper's poly
+# bar in the middle of region 6 and yn on 8. a runs on the low track, yn on the up track
+# from the wall to the drop onto its contact. The bus region joins the up track through
+# its pfet side and the wall through a met1 line at the n-contact height, and y goes on
+# met1 along the low track to the output wall. Returns the x of the contacts (b a1 a2 y
+# yn) and of the walls and bus (yn_wall y_wall yn_bus).
+proc celem_short_wiring {edges column region {mirror 0}} {
+    global rule y
+    array set e $edges
+    set half [expr {$rule(contact) / 2.0}]
+
+    # a mirrored C-element counts its columns and regions from the right
+    set sign [expr {$mirror ? -1 : 1}]
+    foreach k {0 2 4 8} {
+        set index [expr {$mirror ? $column + 9 - $k : $column + $k}]
+        set lead($k) [lindex [if {$mirror} {set e(right)} else {set e(left)}] $index]
+        set middle($k) [expr {([lindex $e(left) $index] + [lindex $e(right) $index]) / 2.0}]
+    }
+    foreach {key r} {yn_wall 2 yn_bus 6 y_wall 9} {
+        set x($key) [lindex $e(centre) [expr {$mirror ? $region + 10 - $r : $region + $r}]]
+    }
+    set x(b) $middle(0)
+    set x(a1) [expr {$lead(2) + $sign * [inset_contact_x 0]}]
+    set x(a2) $middle(4)
+    set x(y) $x(yn_bus)
+    set x(yn) [expr {$lead(8) + $sign * ($rule(poly_encl) + $half)}]
+
+    foreach key {b a1 y yn} {
+        poly_contact $x($key) x
+    }
+    short_contact $x(a2)
+    track_li $x(a1) $x(a2) $y(low)
+    track_li $x(yn_wall) $x(yn) $y(up)
+    paint_um locali [expr {$x(yn) - $half}] [expr {$y(low) - $half}] [expr {$x(yn) + $half}] [expr {$y(up) + $half}]
+
+    # yn bus: pfet side down to the up track, nfet side on met1 to the wall
+    set pbot [expr {$y(pcut) - $half - $rule(li_encl_dir)}]
+    paint_um locali [expr {$x(yn_bus) - $half}] [expr {$y(up) - $half}] [expr {$x(yn_bus) + $half}] $pbot
+    met1_bus $y(ncut) [list $x(yn_wall) $x(yn_bus)]
+
+    met1_bus $y(low) [list $x(y) $x(y_wall)]
+    return [array get x]
+}
+
 # Empty cell on the row template for the strips of a sizing, with one LVTN rectangle over
 # every gate of an lvt cell and the kit's HVTP band in a cell of hvt pfets. Returns the
 # column edges.

@@ -27,8 +27,8 @@ VERILOG = ROOT / "block" / "ovtempo_rings.v"
 CASES = ROOT / "tests" / "cases" / "rings"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OWN = ["ovt_celem2_ref", "ovt_celem2_lowvar", "ovt_celem2ib_r_ref", "ovt_celem2ib_r_lowvar",
-       "ovt_wchb_ref"]
-PIPELINES = ["pipe_ref", "pipe_lowvar", "rpipe_ref", "rpipe_lowvar", "wpipe_ref"]
+       "ovt_wchb_ref", "ovt_wchb_lowvar"]
+PIPELINES = ["pipe_ref", "pipe_lowvar", "rpipe_ref", "rpipe_lowvar", "wpipe_ref", "wpipe_lowvar"]
 LIMITS = {row["name"]: row for row in
           tomllib.loads((ROOT / "signoff" / "ovtempo.limits.toml").read_text())["spec"]}
 
