@@ -376,22 +376,40 @@ proc join_columns {sections} {
 # name the stack and feedback nodes, which must differ between C-elements of one cell
 # because draw_columns joins the bars of a net. A mirrored C-element has its output
 # inverter on the left.
-proc celem_columns {a b y yn n1 p1 n2 p2 {mirror 0}} {
-    set gates [list $b $a $a $b $b $a $a $y $y $b $yn $yn]
-    set regions [list \
+#
+# The short form has ten columns, for holding devices too short to carry a poly contact
+# of their own: the feedback pair is one finger each and the keeper two (b a a b, a y y
+# b, yn yn), so no net needs a diffusion break. yn between the keeper's fingers is no
+# wall but a bus on both sides, which leaves the channel free for the keeper's contact on
+# its poly bar.
+proc celem_columns {a b y yn n1 p1 n2 p2 {mirror 0} {form full}} {
+    set main [list \
         {VGND rail VPWR rail} \
         [list $n1 bar $p1 bar] \
         [list $yn wall $yn wall] \
         [list $n1 bar $p1 bar] \
-        {VGND rail VPWR rail} \
-        [list $n2 bar $p2 bar] \
-        {VGND tab VPWR tab} \
-        [list $n2 bar $p2 bar] \
-        [list $yn wall $yn wall] \
-        [list $n2 bar $p2 bar] \
-        {VGND rail VPWR rail} \
-        [list $y wall $y wall] \
         {VGND rail VPWR rail}]
+    switch $form {
+        full {
+            set gates [list $b $a $a $b $b $a $a $y $y $b $yn $yn]
+            set feedback [list \
+                [list $n2 bar $p2 bar] \
+                {VGND tab VPWR tab} \
+                [list $n2 bar $p2 bar] \
+                [list $yn wall $yn wall] \
+                [list $n2 bar $p2 bar]]
+        }
+        short {
+            set gates [list $b $a $a $b $a $y $y $b $yn $yn]
+            set feedback [list \
+                [list $n2 bar $p2 bar] \
+                [list $yn bus $yn bus] \
+                [list $n2 bar $p2 bar]]
+        }
+        default { error "unknown C-element form $form" }
+    }
+    set regions [concat $main $feedback [list {VGND rail VPWR rail} [list $y wall $y wall] \
+        {VGND rail VPWR rail}]]
     if {$mirror} {
         return [list [lreverse $gates] [lreverse $regions]]
     }
@@ -433,33 +451,6 @@ proc celem_wiring {edges column region {mirror 0}} {
     paint_um locali [expr {$x(yn) - $half}] [expr {$y(low) - $half}] [expr {$x(yn) + $half}] [expr {$y(up) + $half}]
     met1_bus $y(low) [list $x(y) $x(y_wall)]
     return [array get x]
-}
-
-# Short C-element
-#
-# Ten columns of y = C(a, b) for holding devices too short to carry a poly contact of
-# their own, left to right: main stack (b a a b), feedback pair and keeper (a y y b) and
-# output inverter (yn yn). The feedback pair is one finger each and the keeper two, so
-# no net needs a diffusion break. yn between the keeper's fingers is no wall but a bus on
-# both sides, which leaves the channel free for the keeper's contact on its poly bar.
-proc celem_short_columns {a b y yn n1 p1 n2 p2 {mirror 0}} {
-    set gates [list $b $a $a $b $a $y $y $b $yn $yn]
-    set regions [list \
-        {VGND rail VPWR rail} \
-        [list $n1 bar $p1 bar] \
-        [list $yn wall $yn wall] \
-        [list $n1 bar $p1 bar] \
-        {VGND rail VPWR rail} \
-        [list $n2 bar $p2 bar] \
-        [list $yn bus $yn bus] \
-        [list $n2 bar $p2 bar] \
-        {VGND rail VPWR rail} \
-        [list $y wall $y wall] \
-        {VGND rail VPWR rail}]
-    if {$mirror} {
-        return [list [lreverse $gates] [lreverse $regions]]
-    }
-    return [list $gates $regions]
 }
 
 # poly contact on a column too short to enclose it, with a poly pad of its own

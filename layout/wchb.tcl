@@ -50,8 +50,8 @@ set wchb(short) [list [join_columns [list \
         }
     } \
     $nor3 \
-    [celem_short_columns L_T R_E R_T R_T_N tn1 tp1 tn2 tp2 1] \
-    [celem_short_columns L_F R_E R_F R_F_N fn1 fp1 fn2 fp2]]]]
+    [celem_columns L_T R_E R_T R_T_N tn1 tp1 tn2 tp2 1 short] \
+    [celem_columns L_F R_E R_F R_F_N fn1 fp1 fn2 fp2 0 short]]]]
 
 # column groups: reset inverter, NOR3, true-rail and false-rail C-elements
 set first(full) {inverter 0 nor 2 true 8 false 20}
