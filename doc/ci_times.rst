@@ -248,6 +248,52 @@ The other four cells in the same twelve-session run took 580.8 CPU seconds at tt
 at ss. With the coarser screen two arcs of ovt_wchb_ref (RESET_B to L_E) kept another side
 state than before, and no delay of that session moved by more than 0.03 %.
 
+ovt_wchb_lowvar at 58 sites
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The redrawn ovt_wchb_lowvar (signal path at L = 0.93 um, holding devices at 0.15 um) has
+27 gate columns and 54 extracted fingers, against 32 and 64 for the 76-site sizing. We ran
+``make bench-char BENCH_CELLS="ovt_wchb_ref ovt_wchb_lowvar" BENCH_CORNERS="tt_085C_1v80
+ss_085C_1v80"`` on this change's extraction, four sessions at once on the 8-core machine
+beside pytest and three ngspice runs of the sizing probe, so every core was busy and the
+CPU seconds carry that contention. The characteriser is the one of the last table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - CPU s
+     - transients
+     - time points
+     - peak MB
+   * - ovt_wchb_ref, tt
+     - 753.1
+     - 1304
+     - 0.63 M
+     - 97
+   * - ovt_wchb_ref, ss
+     - 825.8
+     - 1380
+     - 0.69 M
+     - 100
+   * - ovt_wchb_lowvar, tt
+     - 929.9
+     - 1445
+     - 1.01 M
+     - 115
+   * - ovt_wchb_lowvar, ss
+     - 890.4
+     - 1393
+     - 0.98 M
+     - 114
+
+The new sizing has about as many time points as the old one (1.00 M and 1.10 M at tt and
+ss), because its slowest edge, L_E rising through three long hvt pfets in series, is still
+what sets the length of many runs. Its four sessions with ovt_wchb_ref took 3399 CPU
+seconds, 57 CPU minutes. ovt_wchb_ref's tables did not move, and its sessions took 13 %
+(tt, against the screen at a tenth) and 12 % (ss, against the 1 % margin) more CPU than in
+the runs above, which is about what the contention costs.
+
 Projection for all 18 cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -268,16 +314,16 @@ eight codes of such an inverter with half again as many devices.
      - 20
      - measured above (1188 s)
    * - ovt_wchb, tt and ss
-     - 54
-     - measured above, ss taken as the 1 % margin run less the tt saving of the coarser
-       screen
+     - 57
+     - measured above on the 58-site ovt_wchb_lowvar, with every core busy
    * - kit cells of the characteriser check
      - 2
      - measured in CI
    * - builds, pytest, signoff, benches and faults
-     - 24
-     - the 2-core run below took 99.5 CPU minutes in all, which less the rows above for the
-       six built cells leaves about 24 (17 on commit 91b4a1f, before ovt_wchb)
+     - 19
+     - the 2-core run with the 58-site ovt_wchb_lowvar took 95.6 CPU minutes in all, which
+       less the rows above for the six built cells leaves about 19 (24 in the run with the
+       76-site sizing, 17 on commit 91b4a1f, before ovt_wchb)
    * - ovt_inv_x1, ovt_inv_x2, ovt_nor3, ovt_ring_en (8 cells)
      - 8
      - estimate
@@ -285,12 +331,12 @@ eight codes of such an inverter with half again as many devices.
      - 28
      - estimate
    * - all
-     - 136
-     - about 68 minutes on two cores
+     - 134
+     - about 67 minutes on two cores
 
-The projection passes 60 minutes by about 8, most of it the code-swept delay cells, and
-``signoff/pending`` holds it. The measured 2-core time with the six cells built so far is
-in the next section.
+The projection passes 60 minutes by about 7, most of it the code-swept delay cells, and
+``signoff/pending`` holds it. The measured 2-core times with the six cells built so far
+are in the next two sections.
 
 Two cores with ovt_wchb
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -332,3 +378,42 @@ on six cores (``taskset -c 2-7``), run at the same time on the other cores.
 
 The rings bench's 3.56 minutes at tt is its slowest time yet, with pytest and four signoff
 checks on the same two cores, so its ``minutes`` of 5 now leaves a margin of 1.4.
+
+Two cores with the 58-site ovt_wchb_lowvar
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same command in a fresh clone of commit d0982ba, which redrew ovt_wchb_lowvar at 58
+sites and put its pipeline back in the macro, took 48 min 44 s wall and 95.6 CPU minutes
+(5536.3 s user, 198.0 s system), and passed. The sizing probe ran three ngspice processes
+at a time on the other six cores throughout, and from the 11th minute its extracted run
+three more. The clone's write times, counted from the clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - done at
+   * - the three Magic runs
+     - 12 s
+   * - the kit cells' four sessions, the extraction and the characteriser check's Liberty
+     - 91 s
+   * - OpenROAD
+     - 97 s
+   * - ovt_wchb_lowvar at tt and ss, started first
+     - 946 and 951 s
+   * - ovt_wchb_ref at tt and ss
+     - 1662 and 1697 s
+   * - ovt_celem2ib_r_lowvar, ovt_celem2ib_r_ref, ovt_celem2 (tt and ss each)
+     - 1833 to 2149 s
+   * - merged macro GDS and both Liberty files
+     - 2118 and 2149 s
+   * - the macro's flat extraction
+     - 2159 s
+
+From there pytest and the two signoff runs ran side by side. Pytest took 12 min 45 s
+(694 passed, 3 expected failures). Signoff printed arcs 563 s, logic 382 s, spec 381 s (in
+which the rings bench took 2.97 minutes at tt and 2.96 at ss, against its ``minutes`` of 5)
+and faults 154 s. ovtempo ended SIGNOFF OPEN with every failure on the pending list, and
+charcheck SIGNOFF PASS. The lowvar sessions now end about as soon as each other (946 and
+951 s, against 900 and 1011 s with the 76-site sizing), and the run as a whole was 1 min
+36 s shorter than the one before.

@@ -414,6 +414,111 @@ Its middle lies 13.3 um from either side, inside the 15 um that Magic's LU.2 and
 from a tap, and the macro places its pipeline between taps 27.6 um apart.
 
 
+Sizing
+~~~~~~
+
+The lowvar sizing was picked with a ring of eight ovt_wchb stages holding two tokens, a
+"1" and a "0" four stages apart, set by ``.ic`` and checked to circulate (every stage's
+R_T and R_F both swing and are never high together). Every stage output carries 2 fF,
+at 1.8 V and 85 C. The period is the handshake cycle of one stage, between falling edges
+of its L_E, and the energy is per stage and cycle. The probe is
+``study/sizing/wchb_ring.py`` (its README has the details). Corner spread is (max - min)
+/ tt over tt, ss, ff, sf and fs, and mismatch is sigma/mean over 12 seeds of tt_mm, each
+set with ``setseed`` before the circuit is sourced. Each candidate is its CDL with only
+the lengths, widths and flavours changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - sizing
+     - tt period (ns)
+     - corner spread (%)
+     - sigma/mean (%)
+     - energy at tt (fJ)
+   * - schematic
+     - ref (lvt, L 0.5)
+     - 5.10
+     - 26.9
+     - 0.42
+     - 269
+   * - schematic
+     - lowvar of 76 sites (L 1.0, holding devices 0.5)
+     - 30.27
+     - 21.0
+     - 0.28
+     - 330
+   * - schematic
+     - lowvar of 58 sites (L 0.93, holding devices 0.15), ``cells/ovt_wchb_lowvar.cdl``
+     - 21.32
+     - 19.8
+     - 0.30
+     - 251
+   * - schematic
+     - L 0.85, holding devices 0.5 in one finger
+     - 19.75
+     - 21.7
+     - 0.34
+     - 253
+   * - schematic, nf = 2 with diffusion areas
+     - ref
+     - 5.01
+     - 36.7
+     - 0.43
+     - 270
+   * - schematic, nf = 2 with diffusion areas
+     - lowvar of 58 sites
+     - 20.53
+     - 25.7
+     - 0.29
+     - 264
+   * - extracted
+     - ref
+     - 6.04
+     - 39.7
+     - 0.52
+     - 327
+   * - extracted
+     - lowvar of 76 sites (commit 225a7a6's layout)
+     - 34.11
+     - 29.1
+     - 0.29
+     - 412
+   * - extracted
+     - lowvar of 58 sites
+     - 24.55
+     - 28.1
+     - 0.34
+     - 318
+
+The schematic rows come from ``python3 study/sizing/wchb_ring.py 1 2 3 4
+cells/ovt_wchb_lowvar.cdl`` (2026-12-21, 67 minutes at three runs at a time), in which the
+58-site candidate and the CDL gave the same figures in every run. The two nf = 2 rows are
+side runs of the same script on copies of the ref and 58-site netlists written for them
+(each two-finger device as ``w=1.0 nf=2`` with the drain and source areas of two fingers,
+each single finger with its own), which are not kept in the repository. The extracted rows
+come from ``python3 study/sizing/wchb_ring.py build/extracted/ovt_wchb_lowvar.spice
+build/extracted/ovt_wchb_ref.spice`` on this change's extraction (46 minutes) and from
+the same command on the extraction of commit 225a7a6's layout (50 minutes). Each period
+is within 0.06 % of a run at a fifth of the 20 ps step (``--step-check tt ff ss`` on ref
+and the 76-site sizing). ``tests/test_wchb_ring.py`` holds the probe's figures against a
+hand calculation on ideal waveforms.
+
+The 58-site sizing spreads less than the 76-site one it replaces, 19.8 against 21.0 % on
+the schematic and 28.1 against 29.1 % on the extraction, at 72 % of its period and 77 % of
+its energy on the extraction. Its mismatch reads 0.34 against 0.29 %, a ratio of 1.17,
+close to the 1.16 of the lowvar rule's paired seeds, and 12 seeds know a sigma only to
+about 20 %. Against ref the 58-site extraction spreads 11.6 points less and varies 35 %
+less, at four times ref's period and about the same energy.
+
+Our CDLs give a two-finger device one instance of w = 1.0 um and no drain or source
+areas, so the schematic rings see neither the larger corner shift of 0.5 um fingers nor
+any junction capacitance, and their spread is 6 (58 sites) to 10 (ref) points low. Written
+as two fingers with their diffusion areas, the schematic gives 36.7 % (ref) and 25.7 %
+(58 sites), the figures of the lowvar rule, and the extraction adds 3.0 and 2.4 points to
+those, about the 2 points that the rule expects. So the figures to judge are the extracted
+ones, and the CDL-style rows only rank the candidates, which they do in the same order.
+
 Outputs in the macro
 ~~~~~~~~~~~~~~~~~~~~
 

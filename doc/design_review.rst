@@ -341,8 +341,9 @@ Findings
      - ovt_wchb_lowvar drawn by ``layout/wchb.tcl`` at 58 sites with a signal path of
        L = 0.93 um (LEF size 26.68 by 2.72 um), passing signoff drc (LU.2 and LU.3 among
        Magic's rules, with the cell between taps), lvs and routed, which places its
-       four-stage pipeline in the macro, in CI. The probe on the schematic and on the
-       extraction is in the design notes, section ovt_wchb, Sizing
+       four-stage pipeline in the macro, in CI. The spread probe ran on the schematic and
+       on the extraction (design notes, section ovt_wchb, Sizing): extracted, the 58-site
+       ring spreads 28.1 % against 29.1 % for the 76-site layout and 39.7 % for ref
    * - 25
      - moderate
      - The kit ships no Liberty at 85 C and 1.8 V (its nearest are tt_100C_1v80 and

@@ -243,7 +243,7 @@ Second calculations
   13th rising edge, the supply charge over them by ``integ``, and the chain's rise and
   fall delays. The bench's figures must agree within 0.5 % (period, delay) and 2 %
   (energy).
-- Tokens and cycles against hand-made waveforms and levels in
+- Tokens and cycles against waveforms and levels written for the tests in
   ``tests/test_rings_measure.py``, including a trapezoid wave of exactly three cycles in
   the second half (passes the row) and one of two (fails it).
 

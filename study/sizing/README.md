@@ -53,3 +53,119 @@ from 31.9 % to 26.5 %, against 32.8 % for ref.
 Rows 1 to 8 come from one clean run of `python3 study/sizing/run.py` (22 minutes). Row 9
 was added afterwards with `python3 study/sizing/run.py --only 9 --jobs 6` (4 minutes), with
 the same script and settings.
+
+# ovt_wchb lowvar sizing
+
+We check the ovt_wchb lowvar sizing on the period spread of a dual-rail ring. The ring has
+eight ovt_wchb stages. Stage k takes L_T and L_F from the R_T and R_F of stage k-1 and its
+R_E from the L_E of stage k+1, RESET_B is tied high, and every R_T, R_F and L_E carries
+2 fF to ground. Two tokens are set with `.ic` on the stage outputs and the inner nodes
+R_T_N and R_F_N: a 1 (R_T high) in stage 0 and a 0 (R_F high) in stage 4, with every
+other stage empty. The bench is at schematic level, at 1.8 V and 85 C, with the PDK's
+combined models and `.option scale=1e-6` because the cell sizes are in um.
+
+The candidates are written from `wchb_cell.spice`, which is the CDL topology with the same
+device names and one W and L for each device group, in the style of the CDL (w=1.0 for two
+fingers, w=0.5 for one, no nf and no diffusion areas). The ring deck is `wchb_ring.spice`.
+
+| candidate | devices | signal path W/L (um) | keepers W/L (um) | feedback pairs and reset W/L (um) |
+|---|---|---|---|---|
+| 1 ref | nfet_01v8_lvt, pfet_01v8_lvt | 1.0/0.5 | 1.0/0.5 | 1.0/0.5 |
+| 2 landed (76 sites) | nfet_01v8, pfet_01v8_hvt | 1.0/1.0 | 1.0/0.5 | 1.0/0.5 |
+| 3 target (58 sites) | nfet_01v8, pfet_01v8_hvt | 1.0/0.93 | 1.0/0.15 | 0.5/0.15 |
+| 4 alternative | nfet_01v8, pfet_01v8_hvt | 1.0/0.85 | 0.5/0.5 | 0.5/0.5 |
+
+The signal path is the C-elements' main stacks and output inverters and the NOR3. Candidate
+1 is `cells/ovt_wchb_ref.cdl`, candidate 2 is the schematic that landed first with the
+76-site layout, and candidate 3 is `cells/ovt_wchb_lowvar.cdl` as it stands now.
+
+## Measurement
+
+The period is the handshake cycle of stage 0, which is the time between successive falling
+edges of its L_E at 0.9 V. Successive edges belong to the two tokens in turn, and the
+tokens' own round trips differ by up to 0.3 % at tt (the NOR3's pfet stack is the one part
+of the cell that is not symmetric in R_T and R_F). We skip three edges of start-up and take half the mean time from
+edge k to edge k+2 over eight such spans (edges 4 to 13), so both tokens count equally. A
+token's round trip (R_T or R_F rising to rising at stage 0) is about twice that,
+and the table gives it at tt for comparison. The energy is VDD times the supply charge over
+the same spans, per stage and cycle.
+
+A run gives a figure only if both tokens circulate. From edge 4 to edge 13, R_T and R_F of
+every stage must rise from below 10 % to above 90 % of VDD and fall back at least three
+times each, and no stage may have R_T and R_F above VDD/2 at the same time anywhere in the
+run. A run that fails either test, or stops before edge 13, is shown as failed.
+
+A first tt run of 640 ns sizes the others, which stop at 17.5 tt periods. The run length
+doesn't move the figures, because the window is counted in edges. The tt figures of the
+640 ns run agree to the last digit with those of a run at 17.5 periods, for ref and for
+the landed sizing. The maximum step is 20 ps,
+and ngspice steps at that size throughout.
+
+Mismatch uses the `tt_mm` section for seeds 1 to 12. The kit draws its AGAUSS threshold
+shifts when the circuit is read, so the control script runs `setseed N` before it sources
+the deck (`set rndseed` does not reach those draws). Seed 1 is run twice and must give the
+identical period, and the 12 seeds must all differ, or the column reads "mismatch off".
+sigma/mean is the sample standard deviation (ddof=1) over the mean. With 12 samples a sigma
+is known to about 20 %. The corner spread is (max - min) / tt over the five corners.
+
+## Running it
+
+`python3 study/sizing/wchb_ring.py` runs candidates 1 to 4 from the repository root, three
+ngspice processes at a time, each on one thread. It writes the candidate netlists, the
+decks, control scripts and logs, `runs.csv` (every run, full precision) and `table.md`
+under `build/sizing_wchb/`. The arguments can be candidate numbers or netlist files, so
+the CDL or an extraction can be run beside the candidates, for example
+
+    python3 study/sizing/wchb_ring.py 3 cells/ovt_wchb_lowvar.cdl
+    python3 study/sizing/wchb_ring.py build/extracted/ovt_wchb_lowvar.spice --out build/sizing_wchb/extracted
+
+A netlist's subcircuit is found by itself when the file holds only one, and `--cell` names
+it otherwise. The ports must be in the cell's order and the inner nodes must be called
+R_T_N and R_F_N (in either case). `--signal-length 0.92` runs candidate 3 with a shorter
+signal path, for a drawn cell that needs it. When two subjects give exactly the same
+figures in every run the script says so, which is how we check the template against the
+CDL. `--step-check tt ff ss` reruns the given corners at a 5x smaller step and writes
+`build/sizing_wchb/step_check/step_check.md` instead of the table.
+
+`tests/test_wchb_ring.py` holds the figures of one run against a hand calculation on
+ideal waveforms (a 10 ns handshake cycle, 20 ns round trips, 225 fJ a stage and cycle at
+0.1 mA), and the spread and sigma/mean over runs given in both orders. A ring with both
+rails of a stage high, a rail that stops, one swing fewer than needed, too few L_E edges,
+a repeat that differs, a failed or missing run, and a short raw file each give no figure.
+
+## Results
+
+The table comes from `python3 study/sizing/wchb_ring.py 1 2 3 4 cells/ovt_wchb_lowvar.cdl`,
+run on 2026-12-21 (90 ngspice jobs, 67 minutes on a shared machine). Periods are in ns,
+the energy is per stage and cycle at tt, and the round trips are those of the 1 and the 0
+token at tt.
+
+| candidate | tt | ss | ff | sf | fs | corner spread (%) | sigma/mean (%) | energy (fJ) | round trip 1 / 0 (ns) | sum W*L (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 ref | 5.097 | 5.871 | 4.501 | 5.484 | 4.936 | 26.9 | 0.42 | 268.7 | 10.209 / 10.179 | 16.00 |
+| 2 landed | 30.268 | 33.650 | 27.308 | 32.077 | 28.373 | 21.0 | 0.28 | 329.9 | 60.566 / 60.505 | 25.00 |
+| 3 target | 21.319 | 23.605 | 19.377 | 22.504 | 20.109 | 19.8 | 0.30 | 251.0 | 42.696 / 42.584 | 18.09 |
+| 4 alternative | 19.747 | 22.034 | 17.756 | 20.947 | 18.504 | 21.7 | 0.34 | 252.7 | 39.535 / 39.456 | 18.80 |
+
+`cells/ovt_wchb_lowvar.cdl` gave exactly the figures of candidate 3 in all 18 runs, and its
+device lines are the same text as the netlist written for candidate 3. Every run passed the
+circulation test. The target has the lowest spread of the four, and against the landed
+sizing its period is 30 % shorter and its energy per cycle 24 % lower. Its mismatch is
+level with the landed sizing within what 12 seeds can tell.
+
+The step was checked with `python3 study/sizing/wchb_ring.py 1 2 --step-check tt ff ss` on
+the fastest and the slowest candidate. At 4 ps the ref period moved by 0.013 to 0.023 % and
+the landed period by 0.048 to 0.050 %, and the energy by at most 0.053 %.
+
+Note that these devices are written as the CDL writes them, one w=1.0 instance for two
+fingers and no drain or source areas. The kit's corner shift of Vt grows as a device gets
+narrower, and junction capacitance moves with the corner too, so the same circuits spread
+more when the models see the fingers and their diffusion. We edited copies of the
+candidate netlists for a check (in `build/sizing_wchb/variants/`, not kept), and did not
+separate the two causes. Written as
+`w=1.0 nf=2` with two-finger diffusion areas, as `devices.lib` does for ovt_celem2, ref gave
+5.009 ns and 36.7 % and the target 20.532 ns and 25.7 %. Ref as two w=0.5 instances, as the
+extraction draws it, gave 4.829 ns and 37.7 %. The figures quoted in the architecture
+(5.00 ns and 36.7 %, 20.5 ns and 25.7 %) match the nf=2 form, so that probe most likely
+wrote its devices this way. Its spreads put the four candidates in the same order as ours,
+but the spread of the drawn cell must be taken from its extraction.
