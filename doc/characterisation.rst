@@ -58,9 +58,10 @@ side state that is the slowest at most of those points (the greater sum of delay
 tie) is swept over the whole grid, and so is any other that is more than 1 % slower than
 it at one of them. Every table then takes, point by point, the values of the one with the
 greatest delay. A side state that stays within 1 % of the swept one at all four points
-would move no table by more than that, well inside the 5 % that signoff's arcs check
-allows, and in ovt_wchb such near-equal pairs (the same arc with the other rail's input
-or RESET_B at either level) would have doubled a third of the sweeps. An arc whose pin moves the output both ways under one side state is refused.
+would move no delay table by more than that, well inside the 5 % that signoff's arcs check
+allows. A transition table can move more, as in ovt_wchb (section Views). In ovt_wchb such
+near-equal pairs (the same arc with the other rail's input or RESET_B at either level)
+would have doubled a third of the sweeps. An arc whose pin moves the output both ways under one side state is refused.
 ``tests/test_char_cost.py`` holds the screen on given delays, in both orders. ovt_wchb is
 the first cell whose arcs have several side states (up to six, with L_F, RESET_B and the
 other rail's node free under an arc of R_T), and its sessions keep one to two of them per
@@ -224,6 +225,11 @@ level of L_T, L_F and R_E, in which each node follows its own C-element. R_T and
 ``state_function : "!(IQ_T|IQ_F|!RESET_B)"``, since RESET_B reaches only the NOR. The arcs
 of R_T are split by ``when`` on the other input of its C-element, as in ovt_celem2 (L_T
 under ``R_E`` and ``!R_E``, R_E under ``L_T`` and ``!L_T``), and those of R_F alike. The
+remaining side input of a rail arc, the other rail's input, is taken where the delay is
+slowest. For the R_F rise that is L_T high with R_T already high, a state that dual-rail
+traffic never gives. With R_T idle, as in every valid transfer, the rising R_F also pulls
+L_E down through the NOR3, and its rise transition is slower than the table, by more than
+5 % at the lightest loads in both sizings. The
 arcs of L_E from L_T, L_F, R_E and RESET_B have no ``when`` and take the slowest side
 state. Leakage is given for each of the 36 stable states, with R_T and R_F in its ``when``.
 
