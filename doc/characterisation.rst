@@ -229,9 +229,8 @@ remaining side input of a rail arc, the other rail's input, is taken where the d
 slowest. For the R_F rise that is L_T high with R_T already high, a state that dual-rail
 traffic never gives. With R_T idle, as in every valid transfer, the rising R_F also pulls
 L_E down through the NOR3, and its rise transition is slower than the table, by more than
-5 % at the lightest loads in both sizings. The
-arcs of L_E from L_T, L_F, R_E and RESET_B have no ``when`` and take the slowest side
-state. Leakage is given for each of the 36 stable states, with R_T and R_F in its ``when``.
+5 % at the lightest loads in both sizings. The arcs of L_E from L_T, L_F, R_E and RESET_B
+have no ``when`` and take the slowest side state. Leakage is given for each of the 36 stable states, with R_T and R_F in its ``when``.
 
 The Verilog model holds state in a UDP. Its ``specify`` block gives one
 conditional path for each timing group, ``if (B) (A => Y) = (rise, fall)``, with the tt

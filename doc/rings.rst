@@ -72,7 +72,8 @@ The cut is written as a subcircuit whose ports are the ring's pins, VPWR and VGN
 ring circuits do not instantiate the subcircuits of ``$SIGNOFF_NETLIST``. They include it,
 as signoff asks of a command bench, and the bench reads it for the device counts.
 
-At tt the cuts are:
+The cuts, the same at every corner, from the rings bench's log of ``signoff run
+signoff/ovtempo.toml`` in CI on commit f61410e:
 
 .. list-table::
    :header-rows: 1
@@ -84,29 +85,29 @@ At tt the cuts are:
      - sum moved (fF)
    * - str_ref
      - 214
-     - 515
-     - 328
-     - 5.437
+     - 508
+     - 484
+     - 8.823
    * - str_lowvar
      - 214
-     - 593
-     - 332
-     - 5.991
+     - 614
+     - 109
+     - 2.098
    * - kit_ring
      - 26
-     - 78
-     - 120
-     - 2.821
+     - 80
+     - 149
+     - 1.038
    * - kit_dlygate
      - 8
      - 21
-     - 54
-     - 1.384
+     - 72
+     - 0.189
    * - kit_chain
      - 12
-     - 32
-     - 75
-     - 1.585
+     - 36
+     - 131
+     - 1.287
 
 The run
 -------
@@ -165,7 +166,7 @@ The figures are read from the sampled waveforms:
 Results
 -------
 
-From ``signoff run signoff/ovtempo.toml`` on commit 5a6ed4f, 85 C, 1.8 V:
+From ``signoff run signoff/ovtempo.toml`` in CI on commit f61410e, 85 C, 1.8 V:
 
 .. list-table::
    :header-rows: 1
@@ -174,43 +175,43 @@ From ``signoff run signoff/ovtempo.toml`` on commit 5a6ed4f, 85 C, 1.8 V:
      - tt
      - ss
    * - str_ref period (ns)
-     - 4.488
+     - 4.490
      - 5.500
    * - str_ref energy per cycle (fJ)
-     - 1903
-     - 1838
+     - 1911
+     - 1845
    * - str_lowvar period (ns)
-     - 20.28
-     - 23.62
+     - 20.18
+     - 23.50
    * - str_lowvar energy per cycle (fJ)
-     - 2290
-     - 2245
+     - 2280
+     - 2236
    * - kit_ring period (ns)
-     - 0.853
-     - 1.042
+     - 0.791
+     - 0.966
    * - kit_ring energy per cycle (fJ)
-     - 216.8
-     - 215.9
+     - 198.5
+     - 197.6
    * - kit_dlygate delay (ns)
-     - 0.598
-     - 0.448
+     - 0.583
+     - 0.437
    * - kit_chain delay (ns)
-     - 0.245
-     - 0.297
+     - 0.274
+     - 0.332
    * - STR tokens (both sizings)
      - 3
      - 3
    * - cycles in the second half: str_ref, str_lowvar, kit_ring
-     - 9, 8, 17
-     - 7, 7, 14
+     - 9, 8, 18
+     - 7, 7, 15
 
 The STRs are slow and costly next to the kit ring. Each ovt_celem2ib_r stage takes 0.5 to
 0.75 ns from an input to Y (Characterisation, section Reset pin), and each holds 32 devices
 of W = 0.5 um and L = 0.5 um or longer, so an STR switches far more gate and diffusion
-capacitance per cycle than the kit ring. The supply current of str_ref is 0.24 mA at tt
-while it runs and 0.05 uA while reset holds it. The lowvar
-STR, with L = 1.0 um stacks, is 4.5 times slower than the ref one at tt and 4.3 times at ss,
-so its period moves by 16 % from tt to ss against 23 % for ref and 22 % for the kit ring.
+capacitance per cycle than the kit ring. In the same runs the supply current of str_ref is
+0.24 mA at tt while it runs and 0.05 uA while reset holds it. The lowvar STR, with
+L = 1.0 um stacks, is 4.5 times slower than the ref one at tt and 4.3 times at ss, so its
+period moves by 16.4 % from tt to ss against 22.5 % for ref and 22.1 % for the kit ring.
 
 dlygate4sd3_1 is faster at ss than at tt at 85 C. A schematic run of the kit's own netlist
 with 2 fF on the output gives the same order (rise 0.391 ns at tt, 0.271 ns at ss), so it
@@ -222,10 +223,10 @@ Checks of the figures
 Step
 ~~~~
 
-At 20 ps the kit ring's period read 0.858 ns against 0.851 ns at 2 ps (0.75 % long), at 10 ps
-0.853 ns (0.18 %) and at 5 ps 0.852 ns, so the kit ring runs at 10 ps. str_ref at 20 ps is
-within 0.02 % of its 2 ps run (4.4877 and 4.4867 ns). These figures come from
-``python3 benches/rings/rings.py --corner tt --step-ps N``. The test
+At 20 ps the kit ring's period read 0.7960 ns against 0.7897 ns at 2 ps (0.80 % long), at
+10 ps 0.7914 ns (0.21 %) and at 5 ps 0.7901 ns, so the kit ring runs at 10 ps. str_ref at
+20 ps is within 0.03 % of its 2 ps run (4.4899 and 4.4886 ns). These figures come from
+``python3 benches/rings/rings.py --corner tt --step-ps N`` on commit f61410e. The test
 ``tests/test_rings_bench.py::test_kit_ring_period_at_its_step_within_half_a_percent_of_2ps``
 holds the kit ring to 0.5 %.
 
@@ -236,8 +237,8 @@ Second calculations
   ``benches/rings/liberty_ring.py`` adds up the rise and fall delays of its seven stages
   from sky130_fd_sc_hd__tt_025C_1v80.lib, with each net's load taken as the Liberty pin
   capacitance of what it drives plus all the capacitance on the net in the cut, and the
-  slews iterated around the ring. It predicts 0.766 ns, and the simulation gives 0.866 ns,
-  13 % longer. The test holds the two within 20 %, which a factor of 2 either way fails.
+  slews iterated around the ring. On the cut and the run of this test in CI on commit
+  f61410e it predicts 0.717 ns, and the simulation gives 0.798 ns, 11 % longer. The test holds the two within 20 %, which a factor of 2 either way fails.
 - Period, energy and delay against ngspice's own measures, in a second run of the same
   circuit: one steady period by ``trig``/``targ``, three periods between the 10th and
   13th rising edge, the supply charge over them by ``integ``, and the chain's rise and

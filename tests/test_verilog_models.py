@@ -22,7 +22,7 @@ TT_LIBERTY = ROOT / "lib" / "ovtempo__tt_085C_1v80.lib"
 LIBERTIES = [ROOT / "lib" / "ovtempo__tt_085C_1v80.lib", ROOT / "lib" / "ovtempo__ss_085C_1v80.lib"]
 RINGS = {"str_ref": (0, 2, 4), "str_lowvar": (0, 2, 4)}
 # rings bench at tt, 85 C, 1.8 V (Rings bench, section Results)
-TRANSISTOR_PERIOD_NS = {"str_ref": 4.488, "str_lowvar": 20.28}
+TRANSISTOR_PERIOD_NS = {"str_ref": 4.490, "str_lowvar": 20.18}
 
 
 def models(folder=ROOT / "verilog"):

@@ -86,8 +86,8 @@ with the held value, and RESET_B clears the node from x too.
 Every `specify` delay is the tt table value at input slew 0.0531 ns and load 3.57 fF, so a
 gate-level run gives the order of events, not the period. In Icarus, with the kit's cells at
 zero delay, the STRs of the macro run at 2.358 ns (str_ref) and 11.982 ns (str_lowvar),
-which is 0.525 and 0.591 of the periods of the extracted macro in ngspice at tt (4.488 and
-20.28 ns, Rings bench, section Results). The Icarus figures come from
+which is 0.525 and 0.594 of the periods of the extracted macro in ngspice at tt (4.490 and
+20.18 ns, Rings bench, section Results). The Icarus figures come from
 `tests/test_verilog_models.py::test_str_from_x_through_reset` (Icarus 13.0, commit
 91b4a1f, recorded in `tests/cases/verilog/str_run.out`). Each stage there fires from A, once
 under each level of B_N, so the period is twice the sum of those two A arcs, and
